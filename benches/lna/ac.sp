@@ -1,0 +1,31 @@
+LNA ac bench: input match and voltage gain
+
+* Supply through a 0 V sense source, enabled, fast-charge open
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vfc fc 0 0
+
+* Bias sink of 100 uA, a bench-side nfet mirror from its own supply
+Vref vref 0 {vdd}
+Iref vref nref 100u
+XMNr nref nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2
+XMNm ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2
+
+* 50 ohm port with a 1 V EMF, 0.2 pF load
+Vs src 0 dc 0 ac 1
+Rs src rfin 50
+Cload rfout 0 0.2p
+
+Xdut vdd 0 rfin rfout en fc ibias lna
+
+.control
+* S11 over 860 to 960 MHz in 10 MHz steps
+ac lin 11 860e6 960e6
+let s11_max_db = vecmax(db(2*v(rfin) - 1))
+print s11_max_db
+* Gain 2 v(out)/e_s at 915 MHz
+ac lin 1 915e6 915e6
+let gain_db = db(2*v(rfout))
+print gain_db
+.endc
+.end

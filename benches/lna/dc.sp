@@ -1,0 +1,34 @@
+LNA dc bench: supply current enabled and disabled
+
+* Supply through a 0 V sense source at the vdd pin
+Vdd vsup 0 {vdd}
+Vsense vsup vdd 0
+Ven en 0 {vdd}
+Vfc fc 0 0
+
+* Bias sink of 100 uA, a bench-side nfet mirror from its own supply
+Vref vref 0 {vdd}
+Iref vref nref 100u
+XMNr nref nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2
+XMNm ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2
+
+* 50 ohm source at 0 V DC, 0.2 pF load
+Rs rfin 0 50
+Cload rfout 0 0.2p
+
+Xdut vdd 0 rfin rfout en fc ibias lna
+
+.control
+* Enabled
+op
+let idd_ma = i(vsense) * 1e3
+let vrfout = v(rfout)
+print idd_ma vrfout
+
+* Disabled
+alter Ven dc = 0
+op
+let ioff_ua = i(vsense) * 1e6
+print ioff_ua
+.endc
+.end

@@ -1,0 +1,29 @@
+* LNA sizes
+* Widths and lengths in um, W is the total over all fingers.
+
+* Input nfet M1
+.param m1_w = 240 m1_l = 0.15 m1_nf = 48
+
+* Input pfet M2 and its mirror MBp, 23 to 1
+.param m2_w = 230 m2_l = 0.15 m2_nf = 46
+.param mbp_w = 10 mbp_l = 0.15 mbp_nf = 2
+
+* Feedback resistor R_f and bias resistor R_B, res_xhigh_po
+.param rf_w = 2.85 rf_l = 0.70
+.param rb_w = 0.35 rb_l = 14
+
+* MIM unit for C_in and C_p
+.param cmim_w = 30 cmim_l = 30
+
+* Header MH and its decoupling C_dd
+.param mh_w = 1000 mh_l = 0.25 mh_nf = 100
+.param cdd_w = 600 cdd_l = 4 cdd_nf = 120
+
+* Fast-charge switch S_fc
+.param sfcn_w = 2 sfcp_w = 4 sfc_l = 0.15
+
+* Enable and fast-charge inverters
+.param invn_w = 2 invp_w = 4 inv_l = 0.15
+
+* Pull-downs on gn, gp and out
+.param pd_w = 1 pd_l = 0.15

@@ -1,0 +1,83 @@
+# Bench decks for the tests
+
+namespace eval benchdeck {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable library $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+}
+
+# Read a bench deck from the project
+proc benchdeck::read {path} {
+    variable root
+    set channel [open [file join $root $path]]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# Put the kit's corner, temperature, supply and schematic in front of a bench
+proc benchdeck::assemble {bench corner temp vdd} {
+    variable root
+    variable library
+    set lines [split [string map [list {$ROOT} $root] $bench] \n]
+    set title [lindex $lines 0]
+    set header [list \
+        ".lib $library $corner" \
+        ".temp $temp" \
+        ".param vdd=$vdd" \
+        ".include $root/cells/lna/lna.spice"]
+    return [join [concat [list $title] $header [lrange $lines 1 end]] \n]
+}
+
+# Run one deck in its own folder, one thread, and return its output
+proc benchdeck::simulate {deck folder} {
+    file mkdir $folder
+    set path [file join $folder run.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    set status [catch {
+        exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1
+    } output]
+    set log [open [file join $folder run.log] w]
+    puts $log $output
+    close $log
+    if {$status} {
+        error "ngspice failed in $folder: [lindex [split $output \n] end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error\y} $line]} {
+            error "ngspice error in $folder: $line"
+        }
+    }
+    return $output
+}
+
+# Pick the value printed as "name = number"; a missing or garbled line fails
+proc benchdeck::value {output name} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp "^\\s*[list $name]\\s*=\\s*(\\S+)\\s*$" $line -> text]} {
+            if {![string is double -strict $text]} {
+                error "garbled value for $name: $line"
+            }
+            lappend found $text
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no line for $name"
+    }
+    if {[llength [lsort -unique $found]] > 1} {
+        error "conflicting values for $name: $found"
+    }
+    return [lindex $found 0]
+}
+
+# True when two figures lie within a tolerance, in either order
+proc benchdeck::agree {first second tolerance} {
+    foreach number [list $first $second $tolerance] {
+        if {![string is double -strict $number]} {
+            error "not a number: $number"
+        }
+    }
+    return [expr {abs($first - $second) <= $tolerance}]
+}

@@ -1,0 +1,76 @@
+# 915 MHz LNA design notes
+
+The block is a current-reuse inverter with split gates and resistive shunt feedback. M1 (nfet) and M2 (pfet) share one bias current and both amplify. The nfet gate gn self-biases through the feedback resistor R_f, so M1 sits diode-connected at DC and rfout equals gn. The pfet gate gp is AC-coupled from gn through C_p and biased from the mirror diode MBp through R_B, so M2's current follows the 100 uA drawn out of the ibias pin. A pfet header MH switches the inverter's supply vddv, and C_dd keeps vddv quiet at 915 MHz.
+
+The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, which the layout script reads too.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | Ground and substrate |
+| rfin | input | RF input from a 50 ohm source, DC-blocked by C_in |
+| rfout | output | Drives 0.2 pF |
+| en | input | High to enable |
+| fc | input | High during fast-charge |
+| ibias | output | Mirror diode node, from which 100 uA is drawn |
+
+## Sizes
+
+| Element | Device | Size |
+|---|---|---|
+| M1 | nfet_01v8 | 240 um in 48 fingers of 5 um, L 0.15 um |
+| M2 | pfet_01v8 | 230 um in 46 fingers of 5 um, L 0.15 um |
+| MBp | pfet_01v8 | 10 um in 2 fingers of 5 um, L 0.15 um (1:23 to M2) |
+| C_in | cap_mim_m3_1 | six units of 30 x 30 um, 10.8 pF |
+| C_p | cap_mim_m3_1 | three units of 30 x 30 um, 5.4 pF |
+| R_f | res_xhigh_po | w 2.85 um, l 0.70 um, 548 ohm at 27 C |
+| R_B | res_xhigh_po | w 0.35 um, l 14 um, about 100 kohm |
+| MH | pfet_01v8 | 1000 um in 100 fingers, L 0.25 um |
+| C_dd | nfet_01v8 as MOS capacitor | 600 um in 120 fingers, L 4 um, about 20 pF |
+| S_fc | nfet and pfet transmission gate | 2 um and 4 um, L 0.15 um |
+| Inverters (en, fc) | nfet and pfet | 2 um and 4 um, L 0.15 um |
+| Pull-downs (gn, gp, rfout) | nfet | 1 um, L 0.15 um |
+
+## How the sizes were chosen
+
+The first sizes were those of the plan (M1 120 um in 24 fingers, M2 240 um in 48, R_f about 500 ohm). On the schematic they met every row but NF, which reached 4.67 dB at ss_hot and 1.62 V. The hot corners are where NF is lost, because the channel noise grows with temperature and gm falls.
+
+The table lists the schematic runs that led to the present sizes. Each is `signoff sim signoff/lna.toml ac noise --schematic --corner ss_hot,tt_hot,ff_hot,ff_cold --at vdd=1.62 --samples 0`, and `signoff sim signoff/lna.toml dc --schematic --corner ff_hot,tt --samples 0` for the current, run on a copy of the project with the sizes file changed as shown and the noise bench as committed. S11 and gain were worst at ff_hot, and NF at ss_hot.
+
+| Change from the plan's sizes | R_f (ohm) | S11 (dB) | Gain (dB) | NF (dB) | idd ff_hot (mA) | idd tt (mA) |
+|---|---|---|---|---|---|---|
+| none | 498 | -11.34 | 16.03 | 4.67 | 3.25 | 2.61 |
+| R_f l 0.91 um | 698 | -8.46 | 17.64 | 4.31 | 3.25 | 2.61 |
+| R_f l 1.19 um | 898 | -6.74 | 18.63 | 4.11 | 3.25 | 2.61 |
+| M1 L 0.18 um | 498 | -14.93 | 17.55 | 4.97 | 3.14 | 2.56 |
+| M2 320 um, MBp 13.3 um | 498 | -11.07 | 16.01 | 4.57 | 3.40 | 2.61 |
+| M1 180 um | 498 | -11.60 | 16.36 | 4.38 | 3.35 | 2.67 |
+| M1 180 um, R_f l 0.70 um | 548 | -10.72 | 16.84 | 4.27 | 3.35 | 2.67 |
+| M1 180 um, R_f l 0.77 um | 598 | -9.96 | 17.25 | 4.18 | 3.35 | 2.67 |
+| M1 180 um, R_f l 0.84 um | 648 | -9.29 | 17.61 | 4.11 | 3.35 | 2.67 |
+| M1 180 um, R_f l 0.70 um, M2 230 um | 548 | -10.72 | 16.81 | 4.35 | 3.23 | 2.57 |
+| M1 200 um, R_f l 0.70 um | 548 | -10.73 | 16.90 | 4.21 | 3.38 | 2.69 |
+| M1 240 um, R_f l 0.66 um | 520 | -11.13 | 16.72 | 4.16 | 3.42 | 2.71 |
+| M1 240 um, R_f l 0.70 um | 548 | -10.66 | 16.98 | 4.10 | 3.42 | 2.71 |
+| M1 240 um, R_f l 0.77 um | 598 | -9.92 | 17.39 | 4.01 | 3.42 | 2.71 |
+| M1 240 um, R_f l 0.70 um, M2 230 um (taken) | 548 | -10.67 | 16.95 | 4.17 | 3.29 | 2.61 |
+
+A larger R_f buys gain and lowers its own noise, but the input resistance of the shunt-feedback inverter rises with it, and S11 at ff_hot passes -10 dB near 600 ohm. A wider M1 gives more gm at the same current. A longer M1 lost NF, because f_T fell faster than the flicker noise did. M2 was cut from 48 to 46 fingers to bring the typical current back to the 2.6 mA that the plan budgets for the mismatch reserve, at a cost of 0.07 dB of NF, and this also widened the margin of the current row at ff_hot from 0.08 to 0.21 mA. The margins on the schematic are small (0.67 dB in S11 and 0.33 dB in NF), so the extracted layout may lose rows, and the sizing that `danfit size-lna` will do must win them back.
+
+The mirror is not corrected yet. MBp's drain sits at V_SG while M2's sits at vddv - V_GS1, so with L = 0.15 um the ratio moves with the corner, and the supply current at 1.8 V ranges from 2.19 mA (ss_cold) to 3.29 mA (ff_hot) on the schematic, against 2.4 mA for an exact 1:23 ratio plus the 0.1 mA reference. A replica leg or cascode that holds the ratio within 5% is still to be designed, and signoff/pending lists it.
+
+## Noise of the feedback resistor
+
+The kit's res_xhigh_po model has a voltage-dependent body resistance. ngspice 45 turns such a resistor into a behavioural source that carries no noise and no tempco, so only the two heads of R_f (about 90 ohm of its 548 ohm) are noisy in simulation. tests/nf.test measures this: the kit's R_f alone gives 0.16 of 4kTR at 27 C and 0.15 at 85 C.
+
+The noise bench therefore adds the missing Norton current of R_f's body across R_f. A shorted copy of R_f, with the model's sheet resistance and widths, a noisy body and noiseless heads, gives that current, and a unity CCCS places it between rfout and gn. With it, R_f gives 1.000 of 4kTR at both temperatures in tests/nf.test. R_f's body is then 8% of the output noise at tt and 1.8 V. R_B has the same gap, but its noise reaches the input only through C_p and R_B's 100 kohm, so it is left out. The simulated R_f has no body tempco, as said above, while the real resistor is about 14% lower at 85 C than at 27 C. The gain and S11 at the hot corners carry that error.
+
+## Noise figure
+
+The noise bench computes F in `.control` as 1 + (N_total - N_source) / (N_source x 290 / T), where N_source is the output noise of the 50 ohm source resistor at the circuit temperature and T is `$temp` in kelvin. tests/nf.test checks it at tt, 85 C and 1.8 V against a second run whose source resistor carries a literal `dtemp=-68.15`, so it sits at 290 K, and F = N_total / N_source. The two agree within 0.05 dB.
+
+## Bias sink in the benches
+
+Every bench draws the 100 uA out of ibias with an nfet mirror of its own (two nfet_01v8 of 10 um by 2 um, fed from an ideal 100 uA source and a separate supply), so the bias pin sees a real compliance and the bench current is not counted in idd. With en low the mirror's output device pulls ibias to ground and carries no current.

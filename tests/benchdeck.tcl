@@ -14,17 +14,21 @@ proc benchdeck::read {path} {
     return $text
 }
 
-# Put the kit's corner, temperature, supply and schematic in front of a bench
-proc benchdeck::assemble {bench corner temp vdd} {
+# Put the kit's corner, temperature, supply and the block in front of a bench,
+# or a stand-in netlist of the block where one is given
+proc benchdeck::assemble {bench corner temp vdd {cells ""}} {
     variable root
     variable library
+    if {$cells eq ""} {
+        set cells ".include $root/cells/lna/lna.spice"
+    }
     set lines [split [string map [list {$ROOT} $root] $bench] \n]
     set title [lindex $lines 0]
     set header [list \
         ".lib $library $corner" \
         ".temp $temp" \
         ".param vdd=$vdd" \
-        ".include $root/cells/lna/lna.spice"]
+        $cells]
     return [join [concat [list $title] $header [lrange $lines 1 end]] \n]
 }
 

@@ -1,0 +1,89 @@
+# LNA layout helpers
+
+namespace eval lna {
+    variable sizes [dict create]
+    variable magdir build/mag
+}
+
+# Read the sizes deck into a dict
+proc lna::read_sizes {path} {
+    variable sizes
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
+            continue
+        }
+        regsub -all {\s*=\s*} $body = body
+        foreach pair $body {
+            lassign [split $pair =] name value
+            dict set sizes [string tolower $name] $value
+        }
+    }
+    puts "lna: read [dict size $sizes] sizes from $path"
+}
+
+proc lna::size {name} {
+    variable sizes
+    return [dict get $sizes $name]
+}
+
+# Snap a length in um to the 5 nm grid
+proc lna::grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc lna::box_um {x1 y1 x2 y2} {
+    set x1 [grid $x1]; set y1 [grid $y1]
+    set x2 [grid $x2]; set y2 [grid $y2]
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc lna::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Draw wires by their centre line
+proc lna::hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc lna::vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# Draw a via with pads on both metals
+proc lna::via {kind x y} {
+    switch $kind {
+        1 {set cut via1; set size 0.26; set lower m1; set upper m2}
+        2 {set cut via2; set size 0.28; set lower m2; set upper m3}
+        3 {set cut via3; set size 0.32; set lower m3; set upper m4}
+    }
+    set pad [expr {$size / 2.0 + 0.05}]
+    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    set h [expr {$size / 2.0}]
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Stack vias from metal1 up to the given metal
+proc lna::stack {x y top} {
+    for {set k 1} {$k < $top} {incr k} {
+        via $k $x $y
+    }
+}
+
+# Label a net, as a port if asked
+proc lna::label_net {name layer x y {port 0}} {
+    box_um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    if {$port} {
+        port make
+    }
+}

@@ -1,0 +1,169 @@
+# LNA device cells
+
+namespace eval lna {
+    variable shapes [dict create]
+    variable decap_rows 6
+}
+
+# Draw one kit generator device into its own cell
+proc lna::device {cell kind settings} {
+    variable magdir
+    load $cell -silent
+    box values 0 0 0 0
+    set params [sky130::${kind}_defaults]
+    foreach {key value} $settings {
+        dict set params $key $value
+    }
+    sky130::${kind}_draw $params
+    save [file join $magdir $cell]
+    parse $cell
+}
+
+# Read contacts and plates back from the saved cell
+proc lna::parse {cell} {
+    variable magdir
+    variable shapes
+    set handle [open [file join $magdir $cell.mag] r]
+    set text [read $handle]
+    close $handle
+    set unit 0.005
+    set layer ""
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> a b]} {
+            set unit [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        } elseif {[regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
+            set r [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                       [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+            dict lappend found $layer $r
+        }
+    }
+
+    # Source and drain strips, left to right
+    set strips {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $found $layer]} {
+            foreach r [dict get $found $layer] {
+                lassign $r x1 y1 x2 y2
+                lappend strips [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+            }
+        }
+    }
+    set strips [lsort -real -index 0 $strips]
+
+    # Gate contacts, left to right
+    set gates {}
+    if {[dict exists $found polycont]} {
+        set gates [lsort -real -index 0 [dict get $found polycont]]
+    }
+
+    # Bounding boxes of guard ring contacts, resistor heads and plates
+    set info [dict create strips $strips gates $gates]
+    foreach {key layers} {ring {psubdiffcont nsubdiffcont} heads {xpolycontact}
+                          plate {mimcap} bottom {metal3}} {
+        set rects {}
+        foreach layer $layers {
+            if {[dict exists $found $layer]} {
+                lappend rects {*}[dict get $found $layer]
+            }
+        }
+        if {[llength $rects] == 0} {
+            continue
+        }
+        dict set info ${key}_rects $rects
+        dict set info $key [bounds $rects]
+    }
+    dict set shapes $cell $info
+    return $info
+}
+
+proc lna::bounds {rects} {
+    lassign [lindex $rects 0] bx1 by1 bx2 by2
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set bx1 [expr {min($bx1, $x1)}]; set by1 [expr {min($by1, $y1)}]
+        set bx2 [expr {max($bx2, $x2)}]; set by2 [expr {max($by2, $y2)}]
+    }
+    return [list $bx1 $by1 $bx2 $by2]
+}
+
+proc lna::shape {cell key} {
+    variable shapes
+    return [dict get $shapes $cell $key]
+}
+
+# Place a device cell with its origin at x, y
+proc lna::place {cell x y} {
+    set x [grid $x]; set y [grid $y]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+# Split a total width into fingers on the grid
+proc lna::finger_width {total count} {
+    set w [grid [expr {double($total) / $count}]]
+    if {abs($w * $count - $total) > 0.001} {
+        puts "lna: warning, $count fingers of $w um give [expr {$w * $count}] um, not $total um"
+    }
+    return $w
+}
+
+# Draw every device cell the layout places
+proc lna::draw_devices {} {
+    if {[size m1_nf] % 2 || [size m2_nf] % 2 || [size mbp_nf] % 2} {
+        error "M1, M2 and MBp need even finger counts"
+    }
+    if {[size cdd_nf] % $lna::decap_rows} {
+        error "C_dd fingers must split evenly over $lna::decap_rows rows"
+    }
+    set common {guard 1 viagl 100 viagr 100 topc 1 botc 1}
+
+    # Input nfet row with a dummy finger at each end
+    set w [finger_width [size m1_w] [size m1_nf]]
+    device lna_m1 sky130_fd_pr__nfet_01v8 [list {*}$common w $w l [size m1_l] \
+        nf [expr {[size m1_nf] + 2}]]
+
+    # M2 halves with one outer dummy each, and the diode between them
+    set bare {guard 0 topc 1 botc 1}
+    set w [finger_width [size m2_w] [size m2_nf]]
+    device lna_m2s sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size m2_l] \
+        nf [expr {[size m2_nf] / 2 + 1}]]
+    set w [finger_width [size mbp_w] [size mbp_nf]]
+    device lna_mbp sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size mbp_l] \
+        nf [size mbp_nf]]
+    puts "lna: drew input pair rows"
+
+    # Header row and decoupling rows, metal1 on the right ring side only
+    set split {guard 1 viagl 0 viagr 100 topc 1 botc 1}
+    set w [finger_width [size mh_w] [size mh_nf]]
+    device lna_mh sky130_fd_pr__pfet_01v8 [list {*}$split w $w l [size mh_l] \
+        nf [size mh_nf]]
+    set w [finger_width [size cdd_w] [size cdd_nf]]
+    device lna_cdd sky130_fd_pr__nfet_01v8 [list {*}$split w $w l [size cdd_l] \
+        nf [expr {[size cdd_nf] / $lna::decap_rows}]]
+    puts "lna: drew header and decoupling rows"
+
+    # Single finger switches, gate contact on top only
+    set single {guard 1 viagl 100 viagr 100 topc 1 botc 0 nf 1}
+    device lna_invn sky130_fd_pr__nfet_01v8 [list {*}$single w [size invn_w] l [size inv_l]]
+    device lna_invp sky130_fd_pr__pfet_01v8 [list {*}$single w [size invp_w] l [size inv_l]]
+    device lna_sfcn sky130_fd_pr__nfet_01v8 [list {*}$single w [size sfcn_w] l [size sfc_l]]
+    device lna_sfcp sky130_fd_pr__pfet_01v8 [list {*}$single w [size sfcp_w] l [size sfc_l]]
+    device lna_pd sky130_fd_pr__nfet_01v8 [list {*}$single w [size pd_w] l [size pd_l]]
+    puts "lna: drew switches and pull-downs"
+
+    # Resistors and the MIM unit
+    device lna_rf sky130_fd_pr__res_xhigh_po_[width_code [size rf_w]] \
+        [list w [size rf_w] l [size rf_l] viagl 100 viagr 100]
+    device lna_rb sky130_fd_pr__res_xhigh_po_[width_code [size rb_w]] \
+        [list w [size rb_w] l [size rb_l] viagl 100 viagr 100]
+    device lna_mim sky130_fd_pr__cap_mim_m3_1 [list w [size cmim_w] l [size cmim_l]]
+    puts "lna: drew resistors and MIM unit"
+}
+
+# The xhigh_po generators come in fixed widths named like 2p85
+proc lna::width_code {w} {
+    return [string map {. p} [format %.2f $w]]
+}

@@ -1,0 +1,197 @@
+# LNA finger row wiring
+
+namespace eval lna {
+    variable drops {}
+}
+
+# Place a device cell and return its shapes in top cell coordinates
+proc lna::put {cell x y} {
+    place $cell $x $y
+    set x [grid $x]; set y [grid $y]
+    set strips {}
+    foreach s [shape $cell strips] {
+        lassign $s sx y1 y2
+        lappend strips [list [expr {$sx + $x}] [expr {$y1 + $y}] [expr {$y2 + $y}]]
+    }
+    set gates {}
+    foreach g [shape $cell gates] {
+        lassign $g x1 y1 x2 y2
+        set side [expr {$y1 + $y2 > 0 ? "top" : "bottom"}]
+        lappend gates [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}] $side]
+    }
+    set info [dict create x $x y $y strips $strips gates $gates]
+    foreach key {ring heads plate bottom top} {
+        if {[dict exists [dict get $lna::shapes $cell] $key]} {
+            lassign [shape $cell $key] x1 y1 x2 y2
+            dict set info $key [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+        }
+    }
+    if {[dict exists [dict get $lna::shapes $cell] heads_rects]} {
+        set heads {}
+        foreach r [shape $cell heads_rects] {
+            lassign $r x1 y1 x2 y2
+            lappend heads [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+        }
+        dict set info head_list [lsort -real -index 1 $heads]
+    }
+    return $info
+}
+
+# Find the finger under a gate contact
+proc lna::finger_of {info gx} {
+    set count 0
+    foreach s [dict get $info strips] {
+        if {[lindex $s 0] < $gx} {incr count}
+    }
+    return [expr {$count - 1}]
+}
+
+# Join same-net gate contacts on one side into metal1 bars
+proc lna::gate_bars {info fingers side net ext} {
+    set runs {}
+    set run {}
+    foreach g [dict get $info gates] {
+        lassign $g x1 y1 x2 y2 gside
+        if {$gside ne $side} {continue}
+        set finger [finger_of $info [expr {($x1 + $x2) / 2.0}]]
+        if {[lindex $fingers $finger] eq $net} {
+            if {$run eq {}} {
+                set run [list $x1 $y1 $x2 $y2]
+            } else {
+                lset run 2 $x2
+            }
+        } elseif {$run ne {}} {
+            lappend runs $run
+            set run {}
+        }
+    }
+    if {$run ne {}} {lappend runs $run}
+
+    set bars {}
+    foreach run $runs {
+        lassign $run x1 y1 x2 y2
+        set x1 [expr {$x1 - 0.06}]; set x2 [expr {$x2 + 0.06}]
+        set y1 [expr {$y1 - 0.03}]; set y2 [expr {$y2 + 0.03}]
+        if {$side eq "top"} {
+            set y2 [expr {$y2 + $ext}]
+        } else {
+            set y1 [expr {$y1 - $ext}]
+        }
+        rect m1 $x1 $y1 $x2 $y2
+        lappend bars [list $x1 $y1 $x2 $y2]
+    }
+    return $bars
+}
+
+# Tie one gate contact to a neighbouring strip of the same net
+proc lna::gate_tie {info finger strip} {
+    foreach g [dict get $info gates] {
+        lassign $g x1 y1 x2 y2 side
+        if {[finger_of $info [expr {($x1 + $x2) / 2.0}]] != $finger} {continue}
+        lassign [lindex [dict get $info strips] $strip] sx sy1 sy2
+        if {$side eq "top"} {
+            rect m1 [expr {$sx - 0.115}] [expr {$sy2 - 0.1}] [expr {$sx + 0.115}] [expr {$y2 + 0.03}]
+        } else {
+            rect m1 [expr {$sx - 0.115}] [expr {$y1 - 0.03}] [expr {$sx + 0.115}] [expr {$sy1 + 0.1}]
+        }
+        rect m1 [expr {min($x1 - 0.06, $sx - 0.115)}] [expr {$y1 - 0.03}] \
+            [expr {max($x2 + 0.06, $sx + 0.115)}] [expr {$y2 + 0.03}]
+    }
+}
+
+# Strap the strips of one net with vias and a metal2 bar
+proc lna::strap {info nets net ylo yhi {xlo {}} {xhi {}}} {
+    set xs {}
+    set index 0
+    foreach s [dict get $info strips] {
+        if {[lindex $nets $index] eq $net} {
+            set sx [lindex $s 0]
+            rect via1 [expr {$sx - 0.13}] $ylo [expr {$sx + 0.13}] $yhi
+            lappend xs $sx
+        }
+        incr index
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.13}]
+    if {$xlo ne {}} {set x1 [expr {min($x1, $xlo)}]}
+    if {$xhi ne {}} {set x2 [expr {max($x2, $xhi)}]}
+    rect m2 $x1 $ylo $x2 $yhi
+    return [list $x1 $x2]
+}
+
+# Tie an end strip to the metal1 side of its guard ring
+proc lna::ring_tie {info strip side} {
+    lassign [lindex [dict get $info strips] $strip] sx sy1 sy2
+    lassign [dict get $info ring] rx1 ry1 rx2 ry2
+    set ym [expr {($sy1 + $sy2) / 2.0}]
+    if {$side eq "left"} {
+        rect m1 [expr {$rx1 + 0.02}] [expr {$ym - 0.5}] $sx [expr {$ym + 0.5}]
+    } else {
+        rect m1 $sx [expr {$ym - 0.5}] [expr {$rx2 - 0.02}] [expr {$ym + 0.5}]
+    }
+}
+
+# Locate the metal1 of a guard ring side
+proc lna::ring_side {info side} {
+    lassign [dict get $info ring] rx1 ry1 rx2 ry2
+    if {$side eq "left"} {
+        return [expr {$rx1 + 0.085}]
+    }
+    return [expr {$rx2 - 0.085}]
+}
+
+# Record a drop from a terminal down or up to a channel track
+proc lna::drop {channel net x y layer width} {
+    variable drops
+    lappend drops [list $channel $net [grid $x] $y $layer $width]
+}
+
+# Draw a tap ring, metal1 on the listed sides
+proc lna::tap_ring {x1 y1 x2 y2 kind sides} {
+    set contact [dict get {ptap psc ntap nsc} $kind]
+    set c 0.17
+    if {$kind eq "ntap"} {
+        rect nwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    }
+    set tap [dict get {ptap psubdiff ntap nsubdiff} $kind]
+    foreach layer [list $tap li] {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + $c}]
+        rect $layer $x1 [expr {$y2 - $c}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + $c}] $y2
+        rect $layer [expr {$x2 - $c}] $y1 $x2 $y2
+    }
+
+    # Stop the contacts short of the corners, so that tap and li still cover
+    # their ends and the cuts of two sides stay apart.
+    set e 0.2
+    set f 0.4
+    rect $contact [expr {$x1 + $f}] $y1 [expr {$x2 - $f}] [expr {$y1 + $c}]
+    rect $contact [expr {$x1 + $f}] [expr {$y2 - $c}] [expr {$x2 - $f}] $y2
+    rect $contact $x1 [expr {$y1 + $e}] [expr {$x1 + $c}] [expr {$y2 - $e}]
+    rect $contact [expr {$x2 - $c}] [expr {$y1 + $e}] $x2 [expr {$y2 - $e}]
+    foreach side $sides {
+        if {$side eq "left"} {
+            set xa $x1
+        } else {
+            set xa [expr {$x2 - $c}]
+        }
+        rect viali $xa [expr {$y1 + 0.3}] [expr {$xa + $c}] [expr {$y2 - 0.3}]
+        rect m1 [expr {$xa - 0.03}] [expr {$y1 + 0.27}] [expr {$xa + $c + 0.03}] [expr {$y2 - 0.27}]
+    }
+}
+
+# Bridge two neighbouring guard rings of one net on metal1
+proc lna::bridge {left right y} {
+    set xa [ring_side $left right]
+    set xb [ring_side $right left]
+    rect m1 $xa [expr {$y - 0.3}] $xb [expr {$y + 0.3}]
+}
+
+# Measure the span of the gate contacts
+proc lna::gate_span {info} {
+    set ys {}
+    foreach g [dict get $info gates] {
+        lappend ys [lindex $g 1] [lindex $g 3]
+    }
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}

@@ -25,7 +25,7 @@ The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, whic
 | MBp | pfet_01v8 | 10 um in 2 fingers of 5 um, L 0.15 um (1:23 to M2) |
 | C_in | cap_mim_m3_1 | six units of 30 x 30 um, 10.8 pF |
 | C_p | cap_mim_m3_1 | three units of 30 x 30 um, 5.4 pF |
-| R_f | res_xhigh_po | w 2.85 um, l 0.70 um, 548 ohm at 27 C |
+| R_f | res_xhigh_po | w 2.85 um, l 0.63 um, 498 ohm at 27 C |
 | R_B | res_xhigh_po | w 0.35 um, l 14 um, about 100 kohm |
 | MH | pfet_01v8 | 1000 um in 100 fingers, L 0.25 um |
 | C_dd | nfet_01v8 as MOS capacitor | 600 um in 120 fingers, L 4 um, about 20 pF |
@@ -55,17 +55,49 @@ The table lists the schematic runs that led to the present sizes. Each is `signo
 | M1 240 um, R_f l 0.66 um | 520 | -11.13 | 16.72 | 4.16 | 3.42 | 2.71 |
 | M1 240 um, R_f l 0.70 um | 548 | -10.66 | 16.98 | 4.10 | 3.42 | 2.71 |
 | M1 240 um, R_f l 0.77 um | 598 | -9.92 | 17.39 | 4.01 | 3.42 | 2.71 |
-| M1 240 um, R_f l 0.70 um, M2 230 um (taken) | 548 | -10.67 | 16.95 | 4.17 | 3.29 | 2.61 |
+| M1 240 um, R_f l 0.70 um, M2 230 um (taken into layout) | 548 | -10.67 | 16.95 | 4.17 | 3.29 | 2.61 |
 
-A larger R_f buys gain and lowers its own noise, but the input resistance of the shunt-feedback inverter rises with it, and S11 at ff_hot passes -10 dB near 600 ohm. A wider M1 gives more gm at the same current. A longer M1 lost NF, because f_T fell faster than the flicker noise did. M2 was cut from 48 to 46 fingers to bring the typical current back to the 2.6 mA that the plan budgets for the mismatch reserve, at a cost of 0.07 dB of NF, and this also widened the margin of the current row at ff_hot from 0.08 to 0.21 mA. The margins on the schematic are small (0.67 dB in S11 and 0.33 dB in NF), so the extracted layout may lose rows, and the sizing that `danfit size-lna` will do must win them back.
+A larger R_f buys gain and lowers its own noise, but the input resistance of the shunt-feedback inverter rises with it, and S11 at ff_hot passes -10 dB near 600 ohm. A wider M1 gives more gm at the same current. A longer M1 lost NF, because f_T fell faster than the flicker noise did. M2 was cut from 48 to 46 fingers to bring the typical current back to the 2.6 mA that the plan budgets for the mismatch reserve, at a cost of 0.07 dB of NF, and this also widened the margin of the current row at ff_hot from 0.08 to 0.21 mA.
+
+## After extraction
+
+The extracted layout lost 1.3 dB of S11 at ff_hot and 1.62 V against the schematic. The bottom plates of C_in are on rfin and lie over the supply rows, so rfin carries 439 fF to vss, vddv and vdd in the extracted netlist, while gn carries only 45 fF. At ff_hot the input impedance moved from 75.7 - j27.3 ohm on the schematic to 66.9 - j37.4 ohm after extraction. An inductorless input cannot tune that capacitance out, so R_f was lowered to bring the real part down. The runs below are `signoff sim` on the extracted layout at the same corners as above, each after `make layout` on a copy of the project with R_f's length changed.
+
+| R_f l (um) | R_f (ohm) | S11 (dB) | Gain (dB) | NF (dB) |
+|---|---|---|---|---|
+| 0.70 | 548 | -9.36 | 16.62 | 4.36 |
+| 0.63 (taken) | 498 | -10.10 | 16.18 | 4.47 |
+| 0.60 | 477 | -10.44 | 15.97 | 4.52 |
+| 0.56 | 448 | -10.92 | 15.66 | 4.60 |
+
+Only l = 0.63 um meets both S11 and NF, and with 0.10 dB and 0.03 dB to spare at ff_hot and ss_hot, both at 1.62 V. These margins are too small for a finished design. The levers for the next pass are less capacitance under C_in's bottom plate (the plate over open field instead of the supply rows) and the sizing that `danfit size-lna` will do.
 
 The mirror is not corrected yet. MBp's drain sits at V_SG while M2's sits at vddv - V_GS1, so with L = 0.15 um the ratio moves with the corner, and the supply current at 1.8 V ranges from 2.19 mA (ss_cold) to 3.29 mA (ff_hot) on the schematic, against 2.4 mA for an exact 1:23 ratio plus the 0.1 mA reference. A replica leg or cascode that holds the ratio within 5% is still to be designed, and signoff/pending lists it.
 
+## Results
+
+The worst values below are from `signoff run signoff/lna.toml` on the extracted layout with the sizes above (build/signoff/lna/spec/table.md). Every binding row that has a bench is met. The wake row has no bench yet.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| s11 | at most -10 dB | -10.10 dB | ff_hot, 1.62 V |
+| gain | at least 15 dB | 16.18 dB | ff_hot, 1.62 V |
+| nf | at most 4.5 dB | 4.47 dB | ss_hot, 1.62 V |
+| idd | at most 3.5 mA | 3.32 mA | ff_hot |
+| ioff | at most 5 uA | 0.00079 uA | ff_hot, 1.98 V |
+| idd_mc | at most 3.5 mA | 2.55 mA | tt_cold, sample 24 |
+| gain_mc | at least 15 dB | 17.75 dB | tt_cold, sample 17 |
+| nf_mc | at most 4.5 dB | 2.78 dB | tt_cold, sample 38 |
+| area (stretch) | at most 15000 um2 | 12221 um2 | |
+| nf_stretch (stretch) | at most 3.5 dB | 4.47 dB | ss_hot, 1.62 V |
+
+`signoff run` draws the 40 mismatch samples at tt_cold. The same samples at tt and 27 C, from `signoff sim signoff/lna.toml dc ac noise --corner tt --samples 40` on the extracted layout, gave a supply current of 2.43 to 2.80 mA (sigma 2.8%), a gain of 17.62 to 18.43 dB and an NF of 3.38 to 3.52 dB.
+
 ## Noise of the feedback resistor
 
-The kit's res_xhigh_po model has a voltage-dependent body resistance. ngspice 45 turns such a resistor into a behavioural source that carries no noise and no tempco, so only the two heads of R_f (about 90 ohm of its 548 ohm) are noisy in simulation. tests/nf.test measures this: the kit's R_f alone gives 0.16 of 4kTR at 27 C and 0.15 at 85 C.
+The kit's res_xhigh_po model has a voltage-dependent body resistance. ngspice 45 turns such a resistor into a behavioural source that carries no noise and no tempco, so only the two heads of R_f (about 90 ohm of its 498 ohm) are noisy in simulation. tests/nf.test measures this: the kit's R_f alone gives 0.18 of 4kTR at 27 C and 0.17 at 85 C.
 
-The noise bench therefore adds the missing Norton current of R_f's body across R_f. A shorted copy of R_f, with the model's sheet resistance and widths, a noisy body and noiseless heads, gives that current, and a unity CCCS places it between rfout and gn. With it, R_f gives 1.000 of 4kTR at both temperatures in tests/nf.test. R_f's body is then 8% of the output noise at tt and 1.8 V. R_B has the same gap, but its noise reaches the input only through C_p and R_B's 100 kohm, so it is left out. The simulated R_f has no body tempco, as said above, while the real resistor is about 14% lower at 85 C than at 27 C. The gain and S11 at the hot corners carry that error.
+The noise bench therefore adds the missing Norton current of R_f's body across R_f. A shorted copy of R_f, with the model's sheet resistance and widths, a noisy body and noiseless heads, gives that current, and a unity CCCS places it between rfout and gn. With it, R_f gives 1.000 of 4kTR at both temperatures in tests/nf.test. R_f's body is then 9% of the output noise at tt and 1.8 V on the extracted layout (`signoff run signoff/lna.toml`, noise bench at tt). R_B has the same gap, but its noise reaches the input only through C_p and R_B's 100 kohm, so it is left out. The simulated R_f has no body tempco, as said above, while the real resistor is about 14% lower at 85 C than at 27 C. The gain and S11 at the hot corners carry that error.
 
 ## Noise figure
 

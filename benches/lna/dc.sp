@@ -6,11 +6,8 @@ Vsense vsup vdd 0
 Ven en 0 {vdd}
 Vfc fc 0 0
 
-* Bias sink of 100 uA, a bench-side nfet mirror from its own supply
-Vref vref 0 {vdd}
-Iref vref nref 100u
-XMNr nref nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2
-XMNm ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2
+* Bias sink of 100 uA
+.include $ROOT/benches/lna/sink.spice
 
 * 50 ohm source at 0 V DC, 0.2 pF load
 Rs rfin 0 50

@@ -70,7 +70,9 @@ The extracted layout lost 1.3 dB of S11 at ff_hot and 1.62 V against the schemat
 | 0.60 | 477 | -10.44 | 15.97 | 4.52 |
 | 0.56 | 448 | -10.92 | 15.66 | 4.60 |
 
-Only l = 0.63 um meets both S11 and NF, and with 0.10 dB and 0.03 dB to spare at ff_hot and ss_hot, both at 1.62 V. These margins are too small for a finished design. The levers for the next pass are less capacitance under C_in's bottom plate (the plate over open field instead of the supply rows) and the sizing that `danfit size-lna` will do.
+Only l = 0.63 um meets both S11 and NF, and with 0.10 dB and 0.03 dB to spare at ff_hot and ss_hot, both at 1.62 V. These margins are too small for a finished design.
+
+A second layout put C_p's bottom plates over the decoupling rows and C_in's over the lighter top of the array. It cut rfin's capacitance to vss, vdd and vddv from 439 to 218 fF but raised gp's to vss and vddv from 76 to 292 fF, and S11 at ff_hot became worse (-9.84 dB with l = 0.63 um, -9.11 dB with 0.70 um), with NF 0.1 dB worse too. M2 then gets less of the input through C_p, so the loop gain falls and the input resistance rises. That layout was not kept. The parasitic capacitance on gp matters more than that on rfin, so the levers for the next pass are a larger C_p against gp's parasitics, less metal under C_p's bottom plate, and the sizing that `danfit size-lna` will do.
 
 The mirror is not corrected yet. MBp's drain sits at V_SG while M2's sits at vddv - V_GS1, so with L = 0.15 um the ratio moves with the corner, and the supply current at 1.8 V ranges from 2.19 mA (ss_cold) to 3.29 mA (ff_hot) on the schematic, against 2.4 mA for an exact 1:23 ratio plus the 0.1 mA reference. A replica leg or cascode that holds the ratio within 5% is still to be designed, and signoff/pending lists it.
 

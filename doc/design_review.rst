@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the block and the tool was reviewed before design work, and the
-plan was fixed where the review found a failing case. The table keeps one row
+The design review of the plan found the failing cases below before design
+work started, and the plan was fixed for each. The table keeps one row
 for each finding, with the fix taken and the test or run that covers it. A row
 is marked covered only when that test or run exists in the project and runs in
 CI. An open row names what is still missing.

@@ -78,7 +78,7 @@ The mirror is not corrected yet. MBp's drain sits at V_SG while M2's sits at vdd
 
 ## Results
 
-The worst values below are from `signoff run signoff/lna.toml` on the extracted layout with the sizes above (build/signoff/lna/spec/table.md). Every binding row that has a bench is met. The wake row has no bench yet.
+The worst values below are from `signoff run signoff/lna.toml` on the extracted layout with the sizes above (build/signoff/lna/spec/table.md). Every binding row that has a bench is met on the extracted netlist. The wake row has no bench yet. The NF row is met only because the models leave out gate resistance, as the section on gate resistance below shows.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -100,6 +100,21 @@ The worst values below are from `signoff run signoff/lna.toml` on the extracted 
 The kit's res_xhigh_po model has a voltage-dependent body resistance. ngspice 45 turns such a resistor into a behavioural source that carries no noise and no tempco, so only the two heads of R_f (about 90 ohm of its 498 ohm) are noisy in simulation. tests/nf.test measures this: the kit's R_f alone gives 0.18 of 4kTR at 27 C and 0.17 at 85 C.
 
 The noise bench therefore adds the missing Norton current of R_f's body across R_f. A shorted copy of R_f, with the model's sheet resistance and widths, a noisy body and noiseless heads, gives that current, and a unity CCCS places it between rfout and gn. With it, R_f gives 1.000 of 4kTR at both temperatures in tests/nf.test. R_f's body is then 9% of the output noise at tt and 1.8 V on the extracted layout (`signoff run signoff/lna.toml`, noise bench at tt). R_B has the same gap, but its noise reaches the input only through C_p and R_B's 100 kohm, so it is left out. The simulated R_f has no body tempco, as said above, while the real resistor is about 14% lower at 85 C than at 27 C. The gain and S11 at the hot corners carry that error.
+
+## Gate resistance
+
+The kit's BSIM4 cards set rgatemod = 0, so M1 and M2 carry no gate resistance and no gate-resistance noise in simulation. `signoff` extracts with parasitics "c", which gives wiring capacitance and no wire or poly resistance, so the extracted netlist adds none either. The block's NF is therefore optimistic by the noise of the gate resistance.
+
+The drawn fingers are 5 um long and contacted at both ends. With the kit's poly sheet of 48.2 ohm per square, one finger has 134 ohm of distributed resistance (R_sh W / 12 L), and its two poly contacts of 152 ohm add 76 ohm, so M1's 48 fingers give about 4.4 ohm and M2's 46 give about 4.6 ohm. Schematic runs with an ideal resistor in series with each of M1's and M2's gates (`signoff sim signoff/lna.toml noise --schematic --corner ss_hot,tt --at vdd=1.62` on a copy of the netlist) gave these NF values.
+
+| Gate resistance of M1 and M2 (ohm) | NF ss_hot, 1.62 V (dB) | NF tt, 1.62 V (dB) |
+|---|---|---|
+| 0 | 4.28 | 3.50 |
+| 3 | 4.37 | 3.59 |
+| 4.5 | 4.42 | 3.64 |
+| 11 | 4.61 | 3.83 |
+
+With 4.5 ohm the NF rises by 0.14 dB, which would put the extracted 4.47 dB at ss_hot and 1.62 V at about 4.61 dB, over the 4.5 dB row. signoff/pending lists this. Narrower fingers are the lever, because at the same total width the distributed part scales with the square of the finger width.
 
 ## Noise figure
 

@@ -114,7 +114,7 @@ The drawn fingers are 5 um long and contacted at both ends. With the kit's poly 
 | 4.5 | 4.42 | 3.64 |
 | 11 | 4.61 | 3.83 |
 
-With 4.5 ohm the NF rises by 0.14 dB, which would put the extracted 4.47 dB at ss_hot and 1.62 V at about 4.61 dB, over the 4.5 dB row. signoff/pending lists this. Narrower fingers are the lever, because at the same total width the distributed part scales with the square of the finger width.
+With 4.5 ohm the NF rises by 0.14 dB, which would put the extracted 4.47 dB at ss_hot and 1.62 V at about 4.61 dB, over the 4.5 dB row. signoff/pending lists this. Narrower fingers are the lever, because at the same total width the distributed part scales with the square of the finger width. With fingers of 2.5 um (M1 in 96, M2 in 92 and MBp in 4) the estimate falls to about 1.5 ohm per gate. The same schematic runs at 1.62 V then gave 4.38 dB NF at ss_hot with 1.5 ohm, against 4.34 dB with none, and S11 of -13.2 dB at ff_hot. The layout script does not yet draw rows that long cleanly (a trial gave opens and a metal2 spacing error, and a cell 137 um wide), so the 5 um fingers stay for this pass.
 
 ## Noise figure
 

@@ -2,11 +2,11 @@
 * Widths and lengths in um, W is the total over all fingers.
 
 * Input nfet M1
-.param m1_w = 240 m1_l = 0.15 m1_nf = 48
+.param m1_w = 240 m1_l = 0.15 m1_nf = 96
 
 * Input pfet M2 and its mirror MBp, 23 to 1
-.param m2_w = 230 m2_l = 0.15 m2_nf = 46
-.param mbp_w = 10 mbp_l = 0.15 mbp_nf = 2
+.param m2_w = 230 m2_l = 0.15 m2_nf = 92
+.param mbp_w = 10 mbp_l = 0.15 mbp_nf = 4
 
 * Feedback resistor R_f and bias resistor R_B, res_xhigh_po
 .param rf_w = 2.85 rf_l = 0.63

@@ -64,53 +64,82 @@ proc lna::draw_m1 {xleft yc} {
     lassign [bar_centre [lindex $bottom 0]] bx ybottom
     stack $xc $ytop 3
     stack $xc $ybottom 3
-    drop lower gn $xc $ytop m3 1.0
+    vwire m3 $xc $ybottom $ytop 1.0
     dict set band gn_x $xc
     dict set band gn_top $ytop
+    dict set band gn_end [list [expr {[lindex $bottom end 2] - 0.2}] $ybottom]
 
     # Ring to ground
     drop lower vss [ring_side $info left] [expr {$yc - 0.5}] m1 0.26
-    dict set band m1_rfout_x [lindex $rfout 1]
+    dict set band m1_drain [list {*}$rfout {*}$upper]
     return $info
 }
 
-# Feedback resistor R_f, rfout end under the output bar
-proc lna::draw_rf {xleft yc} {
+# Feedback resistor R_f, rfout head under the output run
+proc lna::draw_rf {xleft yc yrun} {
     set info [put_from lna_rf $xleft $yc]
     lassign [dict get $info head_list] low high
     lassign [bar_centre $low] x ylow
-    lassign [bar_centre $high] x yhigh
-    via 1 $x $yhigh
+    via 1 $x $yrun
     drop lower gn $x $ylow m1 0.4
+
+    # Gate end of M1 straight to the gn head on metal2
+    lassign [dict get $lna::band gn_end] xend yend
+    via 1 $xend $yend
+    via 1 $x $ylow
+    hwire m2 [expr {$xend - 0.18}] [expr {$x + 0.18}] $yend 0.36
+    vwire m2 $x $yend $ylow 0.36
     return $info
 }
 
-# Input pfet M2 in two halves about the mirror diode MBp
+# Keep 0.4 um between the separate diffusions of the M2 row, so that no
+# device forms between an M2 drain and a diode source, and 0.35 um from
+# diffusion to ring.
+namespace eval lna {
+    variable m2_gap 0.69
+    variable m2_inset [expr {0.17 + 0.35 + 0.145}]
+}
+
+# Measure the M2 row from ring edge to ring edge
+proc lna::m2_width {} {
+    variable m2_gap
+    variable m2_inset
+    set half [expr {[lindex [shape lna_m2s strips] end 0] - [lindex [shape lna_m2s strips] 0 0]}]
+    set diode [expr {[lindex [shape lna_mbp strips] end 0] - [lindex [shape lna_mbp strips] 0 0]}]
+    return [expr {2 * $m2_inset + 2 * $half + 2 * $m2_gap + $diode}]
+}
+
+# Find the ring of the M2 row about its centre line
+proc lna::m2_ring_span {} {
+    set ys {}
+    foreach cell {lna_m2s lna_mbp} {
+        foreach g [shape $cell gates] {
+            lappend ys [lindex $g 1] [lindex $g 3]
+        }
+    }
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.47}] [expr {[tcl::mathfunc::max {*}$ys] + 0.47}]]
+}
+
+# Input pfet M2 in two halves about the mirror diode MBp, drains facing M1
 proc lna::draw_m2 {xleft yc} {
     variable band
+    variable m2_gap
+    variable m2_inset
     set half [expr {[size m2_nf] / 2}]
-
-    # Keep 0.4 um between the separate diffusions, so that no device forms
-    # between an M2 drain and a diode source, and 0.35 um from diffusion to ring.
-    set gap 0.69
-    set inset [expr {0.17 + 0.35 + 0.145}]
 
     # Place the halves and the diode on one centre line
     set first [lindex [shape lna_m2s strips] 0 0]
-    set left [put lna_m2s [expr {$xleft + $inset - $first}] $yc]
-    set x [expr {[lindex [dict get $left strips] end 0] + $gap}]
+    set left [put lna_m2s [expr {$xleft + $m2_inset - $first}] $yc]
+    set x [expr {[lindex [dict get $left strips] end 0] + $m2_gap}]
     set diode [put lna_mbp [expr {$x - [lindex [shape lna_mbp strips] 0 0]}] $yc]
-    set x [expr {[lindex [dict get $diode strips] end 0] + $gap}]
+    set x [expr {[lindex [dict get $diode strips] end 0] + $m2_gap}]
     set right [put lna_m2s [expr {$x - $first}] $yc]
-    set xright [expr {[lindex [dict get $right strips] end 0] + $inset}]
+    set xright [expr {[lindex [dict get $right strips] end 0] + $m2_inset}]
 
     # Ring of n-tap on vddv around all three
-    set ys {}
-    foreach info [list $left $diode $right] {
-        lappend ys {*}[gate_span $info]
-    }
-    set ybottom [expr {[tcl::mathfunc::min {*}$ys] - 0.47}]
-    set ytop [expr {[tcl::mathfunc::max {*}$ys] + 0.47}]
+    lassign [m2_ring_span] ybottom ytop
+    set ybottom [expr {$yc + $ybottom}]
+    set ytop [expr {$yc + $ytop}]
     tap_ring $xleft $ybottom $xright $ytop ntap {left right}
     foreach name {left diode right} {
         dict set $name ring [list $xleft $ybottom $xright $ytop]
@@ -135,36 +164,61 @@ proc lna::draw_m2 {xleft yc} {
         set bars [concat [gate_bars $left $left_fingers $side gp 0.3] \
                       [gate_bars $right $right_fingers $side gp 0.3]]
         jumpers $bars
-        set $side [lindex $bars 0]
+        set $side $bars
     }
     gate_tie $left 0 0
     gate_tie $right $half [expr {$half + 1}]
+
+    # Diode gates joined on each side and tied to their drains
+    foreach side {top bottom} {
+        gate_bars $diode $diode_fingers $side ibias 0
+    }
     for {set f 0} {$f < [size mbp_nf]} {incr f} {
         gate_tie $diode $f [expr {$f % 2 ? $f : $f + 1}]
     }
 
-    # Strap drains and sources
+    # Strap drains on the lower half, towards M1, and sources on the upper
     lassign [lindex [dict get $left strips] 0] sx sy1 sy2
     set upper [list [expr {$yc + 0.2}] [expr {$sy2 - 0.15}]]
     set lower [list [expr {$sy1 + 0.15}] [expr {$yc - 0.2}]]
-    set drain_left [strap $left $left_nets rfout {*}$upper]
-    set drain_right [strap $right $right_nets rfout {*}$upper]
-    rect m2 [lindex $drain_left 0] [lindex $upper 0] [lindex $drain_right 1] [lindex $upper 1]
-    set source_left [strap $left $left_nets vddv {*}$lower]
-    set source_right [strap $right $right_nets vddv {*}$lower]
-    strap $diode $diode_nets vddv {*}$lower
-    rect m2 [lindex $source_left 0] [lindex $lower 0] [lindex $source_right 1] [lindex $lower 1]
+    set drain_left [strap $left $left_nets rfout {*}$lower]
+    set drain_right [strap $right $right_nets rfout {*}$lower]
+    rect m2 [lindex $drain_left 0] [lindex $lower 0] [lindex $drain_right 1] [lindex $lower 1]
+    set source_left [strap $left $left_nets vddv {*}$upper]
+    set source_right [strap $right $right_nets vddv {*}$upper]
+    strap $diode $diode_nets vddv {*}$upper
+    rect m2 [lindex $source_left 0] [lindex $upper 0] [lindex $source_right 1] [lindex $upper 1]
     ring_tie $left 0 left
     ring_tie $right [expr {$half + 1}] right
+    dict set band m2_drain [list [lindex $drain_left 0] [lindex $drain_right 1] {*}$lower]
 
-    # Output node joins the M1 drains directly
-    rect m2 [dict get $band m1_rfout_x] [lindex $upper 0] [expr {[lindex $drain_left 0] + 0.2}] [lindex $upper 1]
+    # Join the bottom gate bars to the top ones on metal3 at both row ends
+    lassign [lindex $top 0] tx1 ty1 tx2 ty2
+    lassign [lindex $bottom 0] bx1 by1 bx2 by2
+    set links [list [expr {max($tx1, $bx1) + 0.2}]]
+    lassign [lindex $top end] tx1 ty1 tx2 ty2
+    lassign [lindex $bottom end] bx1 by1 bx2 by2
+    lappend links [expr {min($tx2, $bx2) - 0.2}]
+    set ylow [expr {($by1 + $by2) / 2.0}]
+    set yhigh [expr {($ty1 + $ty2) / 2.0}]
+    foreach x $links {
+        stack $x $ylow 3
+        stack $x $yhigh 3
+        vwire m3 $x $ylow $yhigh 0.5
+    }
 
-    # Exits to the channels
-    lassign [bar_centre $top] x y
-    drop upper gp $x $y m1 0.26
-    lassign [bar_centre $bottom] x y
-    drop lower gp $x $y m1 0.26
+    # Keep the output straps clear of the jumpers and the links
+    set keep {}
+    lassign [lindex $bottom 0] x1 y1 x2 y2
+    lassign [lindex $bottom 1] x3 y3 x4 y4
+    lappend keep [list [expr {$x2 - 0.6}] [expr {$x3 + 0.6}]]
+    foreach x $links {
+        lappend keep [list [expr {$x - 0.6}] [expr {$x + 0.6}]]
+    }
+    dict set band m2_keep $keep
+
+    # Exits to the upper channel, gp from the right end nearest C_p and R_B
+    drop upper gp [lindex $links end] $yhigh m3 0.5
     foreach g [dict get $diode gates] {
         lassign $g x1 y1 x2 y2 side
         if {$side eq "top"} {
@@ -174,6 +228,30 @@ proc lna::draw_m2 {xleft yc} {
     }
     drop upper vddv [ring_side $left left] [expr {$ytop - 0.5}] m1 0.26
     return $right
+}
+
+# Strap the M1 drains up to the M2 drains across the gap between the rows
+proc lna::join_rows {pitch} {
+    variable band
+    lassign [dict get $band m1_drain] ax1 ax2 ay1 ay2
+    lassign [dict get $band m2_drain] bx1 bx2 by1 by2
+    set keep [dict get $band m2_keep]
+    set gn_x [dict get $band gn_x]
+    lappend keep [list [expr {$gn_x - 0.8}] [expr {$gn_x + 0.8}]]
+    set x1 [expr {max($ax1, $bx1) + 0.3}]
+    set x2 [expr {min($ax2, $bx2) - 0.3}]
+    set count 0
+    for {set x $x1} {$x <= $x2} {set x [expr {$x + $pitch}]} {
+        set clear 1
+        foreach span $keep {
+            if {$x > [lindex $span 0] && $x < [lindex $span 1]} {set clear 0}
+        }
+        if {$clear} {
+            vwire m2 $x [expr {($ay1 + $ay2) / 2.0}] [expr {($by1 + $by2) / 2.0}] 0.5
+            incr count
+        }
+    }
+    puts "lna: joined the M1 and M2 drains with $count straps"
 }
 
 # Single finger device, drain on the left strip
@@ -205,30 +283,54 @@ proc lna::draw_rb {xleft yc} {
     return $info
 }
 
-# Find the half height of the band rows about their centre line
-proc lna::band_half {} {
-    set tops {}
-    foreach cell {lna_m1 lna_rf lna_pd lna_sfcp lna_sfcn lna_invn lna_invp} {
-        lappend tops [lindex [shape $cell ring] 3]
-    }
-    foreach cell {lna_m2s lna_mbp} {
-        foreach g [shape $cell gates] {
-            lappend tops [expr {[lindex $g 3] + 0.47}]
-        }
-    }
-    return [tcl::mathfunc::max {*}$tops]
+# Space the M2 row above the M1 row, with 0.4 um from the M1 p-tap to the well
+proc lna::row_pitch {} {
+    lassign [m2_ring_span] ybottom ytop
+    return [expr {[lindex [shape lna_m1 ring] 3] + 0.4 + 0.18 - $ybottom}]
 }
 
-# Whole signal band, left to right
+# Find how far the band reaches below and above the M1 centre line
+proc lna::band_reach {} {
+    set pitch [row_pitch]
+    set ys [m2_ring_span]
+    lappend ys {*}[lmap y $ys {expr {$y + $pitch}}]
+    foreach cell {lna_m1 lna_rf lna_pd} {
+        lassign [shape $cell ring] x1 y1 x2 y2
+        lappend ys $y1 $y2
+    }
+    foreach cell {lna_sfcp lna_sfcn lna_pd lna_invn lna_invp} {
+        lassign [shape $cell ring] x1 y1 x2 y2
+        lappend ys [expr {$y1 + $pitch / 2.0}] [expr {$y2 + $pitch / 2.0}]
+    }
+    return [list [expr {-[tcl::mathfunc::min {*}$ys]}] [tcl::mathfunc::max {*}$ys]]
+}
+
+# Whole signal band, the M1 row with R_f and the RF pull-downs at the
+# bottom, the M2 row above it and the bias devices to the right
 proc lna::draw_band {xleft yc} {
     variable band
     set band [dict create yc $yc]
+    set pitch [row_pitch]
+    set yp [expr {$yc + $pitch}]
+    set ymid [expr {$yc + $pitch / 2.0}]
 
+    # Input pair, M2 centred over M1
     set m1 [draw_m1 $xleft $yc]
-    set rf [draw_rf [expr {[ring_edge $m1 right] + 0.3}] $yc]
+    set xc [dict get $m1 x]
+    set m2 [draw_m2 [expr {$xc - [m2_width] / 2.0}] $yp]
+
+    # Space the drain straps 4.8 um apart, because each one crosses both
+    # gate bars and adds Miller capacitance on gn and gp.
+    join_rows 4.8
+
+    # Feedback resistor clear of the M2 well, on the output run
+    lassign [dict get $band m1_drain] dx1 dx2 yrun1 yrun2
+    set yrun [expr {($yrun1 + $yrun2) / 2.0}]
+    set x [expr {max([ring_edge $m1 right], [ring_edge $m2 right] + 0.18) + 0.3}]
+    set rf [draw_rf $x $yc $yrun]
     bridge $m1 $rf $yc
 
-    # Pull-downs of the RF nodes sit under the output bar
+    # Pull-downs of the RF nodes under the output run
     set previous $rf
     foreach net {gn rfout} {
         set info [draw_switch lna_pd [expr {[ring_edge $previous right] + 0.3}] $yc \
@@ -236,27 +338,27 @@ proc lna::draw_band {xleft yc} {
         bridge $previous $info $yc
         set previous $info
     }
-    set x [ring_edge $previous right]
-    drop lower rfout [expr {$x + 0.45}] [expr {$yc + 1.0}] m1 0.26
-    via 1 [expr {$x + 0.45}] [expr {$yc + 1.0}]
-    set m2 [draw_m2 [expr {$x + 1.4}] $yc]
+    set x [expr {[ring_edge $previous right] + 0.45}]
+    rect m2 $dx2 $yrun1 [expr {$x + 0.2}] $yrun2
+    via 1 $x $yrun
+    drop lower rfout $x $yrun m1 0.26
     puts "lna: drew input pair, feedback resistor and RF pull-downs"
 
-    # Switch pfet in the vddv well of M2
-    set sfcp [draw_switch lna_sfcp [expr {[ring_edge $m2 right] + 0.3}] $yc gp ibias fcb 0]
-    bridge $m2 $sfcp $yc
+    # Switch pfet in a vddv well of its own
+    set sfcp [draw_switch lna_sfcp [expr {$x + 0.95}] $ymid gp ibias fcb 0]
+    drop upper vddv [ring_side $sfcp right] [expr {[ring_edge $sfcp top] - 0.5}] m1 0.26
 
     # Bias resistor and the nfet chain, rings bridged on metal1
-    set previous [draw_rb [expr {[ring_edge $sfcp right] + 0.8}] $yc]
+    set previous [draw_rb [expr {[ring_edge $sfcp right] + 0.8}] $ymid]
     foreach {cell drain source gate tie} {
         lna_sfcn gp ibias fc 0
         lna_pd gp vss enb 1
         lna_invn enb vss en 1
         lna_invn fcb vss fc 1
     } {
-        set info [draw_switch $cell [expr {[ring_edge $previous right] + 0.3}] $yc \
+        set info [draw_switch $cell [expr {[ring_edge $previous right] + 0.3}] $ymid \
                       $drain $source $gate $tie]
-        bridge $previous $info $yc
+        bridge $previous $info $ymid
         set previous $info
     }
 
@@ -264,9 +366,9 @@ proc lna::draw_band {xleft yc} {
     set x [expr {[ring_edge $previous right] + 1.0}]
     set previous {}
     foreach {drain gate} {enb en fcb fc} {
-        set info [draw_switch lna_invp $x $yc $drain vdd $gate 1]
+        set info [draw_switch lna_invp $x $ymid $drain vdd $gate 1]
         if {$previous ne {}} {
-            bridge $previous $info $yc
+            bridge $previous $info $ymid
         }
         set previous $info
         set x [expr {[ring_edge $info right] + 0.3}]

@@ -27,9 +27,9 @@ foreach net $lower {
     dict set tracks lower $net $y
     set y [expr {$y + $pitch}]
 }
-set half [lna::band_half]
-set band_y [expr {$y - $pitch + 1.1 + $half}]
-set y [expr {$band_y + $half + 1.1}]
+lassign [lna::band_reach] below above
+set band_y [expr {$y - $pitch + 1.1 + $below}]
+set y [expr {$band_y + $above + 1.1}]
 foreach net $upper {
     dict set tracks upper $net $y
     set y [expr {$y + $pitch}]

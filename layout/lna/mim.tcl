@@ -35,13 +35,14 @@ proc lna::draw_mims {xleft ybottom} {
 
     # Top plates joined by columns on metal4, then a bus down to M1
     set bus_y [expr {[lindex $row_bottom 0] - 2.4}]
+    set gn_x [dict get $band gn_x]
+    set xs [list $gn_x]
     for {set c 0} {$c < 3} {incr c} {
         set x [expr {$x0 + $c * $pitch_x + $strap_x}]
         vwire m4 $x [expr {$bus_y - 1.0}] [expr {$y0 + 2 * $pitch_y}] 4.0
-        set last_x $x
+        lappend xs $x
     }
-    set gn_x [dict get $band gn_x]
-    hwire m4 [expr {$gn_x - 1.0}] [expr {$last_x + 2.0}] $bus_y 2.0
+    hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 2.0}] $bus_y 2.0
     vwire m3 $gn_x [dict get $band gn_top] [expr {$bus_y + 0.25}] 1.0
     via 3 $gn_x $bus_y
     label_net gn m4 $gn_x $bus_y

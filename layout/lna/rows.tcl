@@ -186,12 +186,3 @@ proc lna::bridge {left right y} {
     set xb [ring_side $right left]
     rect m1 $xa [expr {$y - 0.3}] $xb [expr {$y + 0.3}]
 }
-
-# Measure the span of the gate contacts
-proc lna::gate_span {info} {
-    set ys {}
-    foreach g [dict get $info gates] {
-        lappend ys [lindex $g 1] [lindex $g 3]
-    }
-    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-}

@@ -14,7 +14,6 @@ proc lna::draw_supply {xleft ybottom xbus} {
     for {set k 0} {$k < $rows} {incr k} {
         set yc [expr {$ybottom - $ry1 + $k * $pitch}]
         set info [put_from lna_cdd $xleft $yc]
-        set nets [lrepeat [llength [dict get $info strips]] vss]
 
         # Gate bars out to the vddv bus
         foreach side {top bottom} {
@@ -25,14 +24,12 @@ proc lna::draw_supply {xleft ybottom xbus} {
             }
         }
 
-        # Source and drain strap into the ring side
+        # Tie the sources and drains on metal1 across the gates to the ring
+        # side and the vss bus. Metal2 here would lie under the C_in bottom
+        # plates and add capacitance on rfin. The bar stays under 3 um tall
+        # to keep the gate bars clear of the wide metal spacing rule.
         lassign [lindex [dict get $info strips] 0] sx sy1 sy2
-        set ylo [expr {$sy1 + 0.15}]
-        set yhi [expr {$sy2 - 0.15}]
-        set side [ring_side $info right]
-        strap $info $nets vss $ylo $yhi {} [expr {$side + 0.13}]
-        rect via1 [expr {$side - 0.13}] $ylo [expr {$side + 0.13}] $yhi
-        rect m1 $side [expr {$yc - 1.0}] [expr {$vss_x + 0.4}] [expr {$yc + 1.0}]
+        rect m1 [expr {$sx - 0.115}] [expr {$yc - 1.4}] [expr {$vss_x + 0.4}] [expr {$yc + 1.4}]
     }
 
     # Widen the ring side that carries the straps

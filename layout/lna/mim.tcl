@@ -30,8 +30,9 @@ proc lna::draw_mims {xleft ybottom} {
     rect m3 [expr {$rfin_x - 0.5}] [lindex $row_bottom 0] $xleft [expr {[lindex $row_bottom 0] + 10.0}]
     vwire m3 $rfin_x [dict get $band yc] [expr {[lindex $row_bottom 0] + 10.0}] 1.0
     set gp_x [expr {$right + 1.6}]
-    rect m3 $right [expr {[lindex $row_top 2] - 10.0}] [expr {$gp_x + 0.5}] [lindex $row_top 2]
-    drop upper gp $gp_x [lindex $row_top 2] m3 1.0
+    set gp_top [expr {[lindex $row_bottom 2] + 10.0}]
+    rect m3 $right [lindex $row_bottom 2] [expr {$gp_x + 0.5}] $gp_top
+    drop upper gp $gp_x $gp_top m3 1.0
 
     # Top plates joined by columns on metal4, then a bus down to M1
     set bus_y [expr {[lindex $row_bottom 0] - 2.4}]

@@ -6,21 +6,21 @@ source [file join [file dirname [file normalize [info script]]] benchdeck.tcl]
 
 set runs [file join $benchdeck::root build tests benches]
 
-# A stand-in for the block: a given input network, a VCVS to the output
-proc stand_in {input gain} {
-    return [join [list \
-        ".subckt lna vdd vss rfin rfout en fc ibias" \
-        $input \
-        "Eout rfout vss rfin vss $gain" \
-        "Rbias vdd ibias 1k" \
-        ".ends"] \n]
+# A stand-in for the block with the block's ports and the given elements
+proc stand_in {args} {
+    return [join [list ".subckt lna vdd vss rfin rfout en fc ibias" {*}$args ".ends"] \n]
+}
+
+# An amplifier stand-in: a given input network, a VCVS to the output
+proc amplifier {input gain} {
+    return [stand_in $input "Eout rfout vss rfin vss $gain" "Rbias vdd ibias 1k"]
 }
 
 # Run the ac bench at tt, 27 C, 1.8 V on a stand-in
 proc ac_figures {name input gain} {
     global runs
     set deck [benchdeck::assemble [benchdeck::read benches/lna/ac.sp] tt 27 1.8 \
-        [stand_in $input $gain]]
+        [amplifier $input $gain]]
     set output [benchdeck::simulate $deck [file join $runs $name]]
     set s11 [benchdeck::value $output s11_max_db]
     set gain [benchdeck::value $output gain_db]
@@ -64,14 +64,12 @@ test ac-worst-low {a series capacitor makes S11 worst at 860 MHz} -body {
 puts "benches.test: dc bench against a hand calculation"
 
 test dc-currents {a 1 kohm switched load gives 1.8 mA plus the 0.1 mA bias, and picoamperes off} -body {
-    set cells [join [list \
-        ".subckt lna vdd vss rfin rfout en fc ibias" \
+    set cells [stand_in \
         "Sload vdd vss en vss switch" \
         "Sbias vdd ibias en vss switch" \
         "Rin rfin vss 50" \
         "Rout rfout vss 1k" \
-        ".model switch sw vt=0.9 vh=0.1 ron=1k roff=1e12" \
-        ".ends"] \n]
+        ".model switch sw vt=0.9 vh=0.1 ron=1k roff=1e12"]
     set deck [benchdeck::assemble [benchdeck::read benches/lna/dc.sp] tt 27 1.8 $cells]
     set output [benchdeck::simulate $deck [file join $runs dc]]
     set idd [benchdeck::value $output idd_ma]
@@ -85,13 +83,7 @@ puts "benches.test: noise bench against a hand calculation"
 # A matched noisy 50 ohm input gives F = 1 + T / 290 at the circuit temperature
 foreach temp {27 85} {
     test noise-matched-$temp "a 50 ohm termination at $temp C gives F = 1 + T/290" -body {
-        set cells [join [list \
-            ".subckt lna vdd vss rfin rfout en fc ibias" \
-            "Rterm rfin gn 50" \
-            "Vgn gn vss 0" \
-            "Eout rfout vss rfin vss 5" \
-            "Rbias vdd ibias 1k" \
-            ".ends"] \n]
+        set cells [amplifier "Rterm rfin gn 50\nVgn gn vss 0" 5]
         set deck [benchdeck::assemble [benchdeck::read benches/lna/noise.sp] tt $temp 1.8 $cells]
         set output [benchdeck::simulate $deck [file join $runs noise-$temp]]
         set nf [benchdeck::value $output nf_db]

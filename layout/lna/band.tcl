@@ -58,21 +58,61 @@ proc lna::draw_m1 {xleft yc} {
     ring_tie $info 0 left
     ring_tie $info [expr {$active + 2}] right
 
-    # Gate strap on metal3 across the row centre
+    # Gate stacks to metal3 at both ends and the centre of each bar, linked
+    # across the row, and three more on the top bar for the feeds from above
     set xc [dict get $info x]
     lassign [bar_centre [lindex $top 0]] bx ytop
     lassign [bar_centre [lindex $bottom 0]] bx ybottom
-    stack $xc $ytop 3
-    stack $xc $ybottom 3
-    vwire m3 $xc $ybottom $ytop 1.0
+    set ends [list [expr {max([lindex $top 0 0], [lindex $bottom 0 0]) + 0.7}] \
+                  [expr {min([lindex $top end 2], [lindex $bottom end 2]) - 0.7}]]
+    set feeds [list [expr {$xc - 16.8}] $xc [expr {$xc + 16.8}]]
+    foreach x [list {*}$ends $xc] {
+        via_row 1 $x $ybottom 1.0
+        via_row 2 $x $ybottom 1.0
+        via_row 1 $x $ytop 1.0
+        via_row 2 $x $ytop 1.0
+        vwire m3 $x $ybottom $ytop 1.0
+    }
+    foreach x $feeds {
+        via_row 1 $x $ytop 1.6
+        via_row 2 $x $ytop 1.6
+        via_row 3 $x $ytop 1.6
+    }
     dict set band gn_x $xc
     dict set band gn_top $ytop
+    dict set band gn_feeds $feeds
+    dict set band feeds [lmap x $feeds {list [expr {$x - 1.8}] [expr {$x + 1.8}]}]
     dict set band gn_end [list [expr {[lindex $bottom end 2] - 0.2}] $ybottom]
+    set spans {}
+    foreach x [list {*}$ends {*}$feeds] {
+        lappend spans [list [expr {$x - 1.3}] [expr {$x + 1.3}]]
+    }
+    dict set band m1_stacks $spans
 
-    # Ring to ground
-    drop lower vss [ring_side $info left] [expr {$yc - 0.5}] m1 0.26
     dict set band m1_drain [list {*}$rfout {*}$upper]
+    dict set band m1_source $lower
+    dict set band m1_nets $nets
     return $info
+}
+
+# Ground bus under the M1 row, fed by a riser from every clear source strip
+proc lna::draw_vss_bus {m1 x1 x2} {
+    variable band
+    set ytop [expr {[ring_edge $m1 bottom] - 0.2}]
+    set ybottom [expr {$ytop - 2.5}]
+    bus $x1 $ybottom $x2 $ytop {m1 m2 m3}
+    lassign [dict get $band gn_end] xend
+    set keep [list {*}[dict get $band m1_stacks] [list [expr {$xend - 0.8}] [ring_edge $m1 right]]]
+    set count [risers $m1 [dict get $band m1_nets] vss [lindex [dict get $band m1_source] 0] \
+                   [expr {$ytop - 0.3}] $keep 0.5]
+
+    # Ring sides straight down into the bus
+    foreach side {left right} {
+        set x [ring_side $m1 $side]
+        rect m1 [expr {$x - 0.1}] [expr {$ytop - 0.3}] [expr {$x + 0.1}] [expr {[ring_edge $m1 bottom] + 0.6}]
+    }
+    dict set band vss_bus [list $x1 $ybottom $x2 $ytop]
+    puts "lna: ground bus under M1 with $count source risers"
 }
 
 # Feedback resistor R_f, rfout head under the output run
@@ -226,8 +266,42 @@ proc lna::draw_m2 {xleft yc} {
             break
         }
     }
-    drop upper vddv [ring_side $left left] [expr {$ytop - 0.5}] m1 0.26
+    dict set band m2_parts [list $left $diode $right]
+    dict set band m2_nets [list $left_nets $diode_nets $right_nets]
+    dict set band m2_source $upper
+    dict set band m2_links $links
+    lassign [lindex $top 0] x1 y1 x2 y2
+    lassign [lindex $top 1] x3 y3 x4 y4
+    dict set band m2_jumper [list [expr {$x2 - 0.7}] [expr {$x3 + 0.7}]]
     return $right
+}
+
+# Switched supply bus over the M2 row, fed by a riser from every clear source strip
+proc lna::draw_vddv_bus {m2 x1} {
+    variable band
+    set ybottom [expr {[ring_edge $m2 top] + 0.2}]
+    set ytop [expr {$ybottom + 2.5}]
+    set links [dict get $band m2_links]
+    set x2 [expr {[lindex $links end] - 0.9}]
+    bus $x1 $ybottom $x2 $ytop {m2 m3}
+    set keep [list [dict get $band m2_jumper]]
+    foreach x $links {
+        lappend keep [list [expr {$x - 0.8}] [expr {$x + 0.8}]]
+    }
+    set count 0
+    foreach part [dict get $band m2_parts] nets [dict get $band m2_nets] {
+        incr count [risers $part $nets vddv [lindex [dict get $band m2_source] 1] \
+                        [expr {$ybottom + 0.3}] $keep 0.5]
+    }
+
+    # Ring sides up into the bus
+    foreach side {left right} {
+        set x [ring_side $m2 $side]
+        rect m1 [expr {$x - 0.1}] [expr {[ring_edge $m2 top] - 0.6}] [expr {$x + 0.1}] [expr {$ybottom + 0.4}]
+        via 1 $x [expr {$ybottom + 0.3}]
+    }
+    dict set band vddv_bus [list $x1 $ybottom $x2 $ytop]
+    puts "lna: switched supply bus over M2 with $count source risers"
 }
 
 # Strap the M1 drains up to the M2 drains across the gap between the rows
@@ -236,8 +310,7 @@ proc lna::join_rows {pitch} {
     lassign [dict get $band m1_drain] ax1 ax2 ay1 ay2
     lassign [dict get $band m2_drain] bx1 bx2 by1 by2
     set keep [dict get $band m2_keep]
-    set gn_x [dict get $band gn_x]
-    lappend keep [list [expr {$gn_x - 0.8}] [expr {$gn_x + 0.8}]]
+    lappend keep {*}[dict get $band m1_stacks]
     set x1 [expr {max($ax1, $bx1) + 0.3}]
     set x2 [expr {min($ax2, $bx2) - 0.3}]
     set count 0
@@ -298,6 +371,7 @@ proc lna::band_reach {} {
         lassign [shape $cell ring] x1 y1 x2 y2
         lappend ys $y1 $y2
     }
+    lappend ys [expr {[lindex [shape lna_m1 ring] 1] - 2.7}] [expr {[lindex $ys 3] + 2.7}]
     foreach cell {lna_sfcp lna_sfcn lna_pd lna_invn lna_invp} {
         lassign [shape $cell ring] x1 y1 x2 y2
         lappend ys [expr {$y1 + $pitch / 2.0}] [expr {$y2 + $pitch / 2.0}]
@@ -322,6 +396,11 @@ proc lna::draw_band {xleft yc} {
     # Space the drain straps 4.8 um apart, because each one crosses both
     # gate bars and adds Miller capacitance on gn and gp.
     join_rows 4.8
+
+    # Ground bus under M1 and switched supply bus over M2, out to the rails
+    variable rails
+    draw_vss_bus $m1 [lindex [dict get $rails vss] 0] [ring_edge $m1 right]
+    draw_vddv_bus $m2 [lindex [dict get $rails vddv] 0]
 
     # Feedback resistor clear of the M2 well, on the output run
     lassign [dict get $band m1_drain] dx1 dx2 yrun1 yrun2

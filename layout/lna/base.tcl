@@ -3,6 +3,7 @@
 namespace eval lna {
     variable sizes [dict create]
     variable magdir build/mag
+    variable rails [dict create]
 }
 
 # Read the sizes deck into a dict
@@ -72,6 +73,21 @@ proc lna::via {kind x y} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Draw a row of via cuts of the given width, with pads on both metals
+proc lna::via_row {kind x y width} {
+    switch $kind {
+        1 {set cut via1; set size 0.26; set lower m1; set upper m2}
+        2 {set cut via2; set size 0.28; set lower m2; set upper m3}
+        3 {set cut via3; set size 0.32; set lower m3; set upper m4}
+    }
+    set w [expr {$width / 2.0}]
+    set h [expr {$size / 2.0}]
+    set pad [expr {$h + 0.06}]
+    rect $lower [expr {$x - $w - 0.06}] [expr {$y - $pad}] [expr {$x + $w + 0.06}] [expr {$y + $pad}]
+    rect $upper [expr {$x - $w - 0.06}] [expr {$y - $pad}] [expr {$x + $w + 0.06}] [expr {$y + $pad}]
+    rect $cut [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+}
+
 # Stack vias from metal1 up to the given metal
 proc lna::stack {x y top} {
     for {set k 1} {$k < $top} {incr k} {
@@ -81,9 +97,16 @@ proc lna::stack {x y top} {
 
 # Label a net, as a port if asked
 proc lna::label_net {name layer x y {port 0}} {
-    box_um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box_um $x $y $x $y
     label $name c $layer
     if {$port} {
         port make
     }
+}
+
+# Label a port along an edge strip of a wide wire
+proc lna::label_edge {name layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
 }

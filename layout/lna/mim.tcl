@@ -26,27 +26,30 @@ proc lna::draw_mims {xleft ybottom} {
     # Bottom plates, rfin in rows 0 and 1, gp in row 2
     rect m3 $xleft [lindex $row_bottom 0] $right [lindex $row_top 1]
     rect m3 $xleft [lindex $row_bottom 2] $right [lindex $row_top 2]
-    set rfin_x [expr {$xleft - 1.6}]
-    rect m3 [expr {$rfin_x - 0.5}] [lindex $row_bottom 0] $xleft [expr {[lindex $row_bottom 0] + 10.0}]
-    vwire m3 $rfin_x [dict get $band yc] [expr {[lindex $row_bottom 0] + 10.0}] 1.0
-    set gp_x [expr {$right + 1.6}]
-    set gp_top [expr {[lindex $row_bottom 2] + 10.0}]
-    rect m3 $right [lindex $row_bottom 2] [expr {$gp_x + 0.5}] $gp_top
-    drop upper gp $gp_x $gp_top m3 1.0
+    dict set mims rfin [list [expr {$xleft + 0.5}] [lindex $row_top 0]]
 
-    # Top plates joined by columns on metal4, then a bus down to M1
+    # C_p's plates down the right side and across to the M2 gate links
+    lassign [dict get $band vddv_bus] vx1 vy1 vx2 vy2
+    set link [lindex [dict get $band m2_links] end]
+    set gp_x [expr {$right + 2.9}]
+    set gp_y [expr {($vy1 + $vy2) / 2.0}]
+    rect m3 $right [lindex $row_bottom 2] [expr {$gp_x + 1.5}] [lindex $row_top 2]
+    vwire m3 $gp_x $gp_y [lindex $row_top 2] 3.0
+    hwire m3 [expr {$link - 0.25}] [expr {$gp_x + 1.5}] $gp_y 2.0
+
+    # Top plates joined by columns on metal4, then a bus and feeds down to M1
     set bus_y [expr {[lindex $row_bottom 0] - 2.4}]
-    set gn_x [dict get $band gn_x]
-    set xs [list $gn_x]
+    set feeds [dict get $band gn_feeds]
+    set xs $feeds
     for {set c 0} {$c < 3} {incr c} {
         set x [expr {$x0 + $c * $pitch_x + $strap_x}]
-        vwire m4 $x [expr {$bus_y - 1.0}] [expr {$y0 + 2 * $pitch_y}] 4.0
+        vwire m4 $x [expr {$bus_y - 1.5}] [expr {$y0 + 2 * $pitch_y}] 4.0
         lappend xs $x
     }
-    hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 2.0}] $bus_y 2.0
-    vwire m3 $gn_x [dict get $band gn_top] [expr {$bus_y + 0.25}] 1.0
-    via 3 $gn_x $bus_y
-    label_net gn m4 $gn_x $bus_y
-    dict set mims rfin_x $rfin_x
+    hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 2.0}] $bus_y 3.0
+    foreach x $feeds {
+        vwire m4 $x [dict get $band gn_top] $bus_y 1.6
+    }
+    label_net gn m4 [dict get $band gn_x] $bus_y
     puts "lna: joined MIM plates"
 }

@@ -186,3 +186,61 @@ proc lna::bridge {left right y} {
     set xb [ring_side $right left]
     rect m1 $xa [expr {$y - 0.3}] $xb [expr {$y + 0.3}]
 }
+
+# Paint a bus on a list of metals, tied by via arrays between neighbours
+proc lna::bus {x1 y1 x2 y2 layers} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    set cuts {m1 via1 m2 via2 m3 via3 m4 via4}
+    for {set k 0} {$k < [llength $layers] - 1} {incr k} {
+        set cut [lindex $cuts [expr {[lsearch $cuts [lindex $layers $k]] + 1}]]
+        via_islands $cut $x1 $y1 $x2 $y2
+    }
+}
+
+# Spread small via arrays over a rectangle. Magic's resistance extraction
+# lumps one contact area into a single node, so a bus-wide via area would
+# become one point with long resistors out of it.
+proc lna::via_islands {cut x1 y1 x2 y2} {
+    set size [dict get {via1 0.26 via2 0.28 via3 0.32 via4 1.18} $cut]
+    set island [expr {$size + 0.3}]
+    set pitch 1.2
+    set nx [expr {max(1, int(($x2 - $x1 - 0.2) / $pitch))}]
+    set ny [expr {max(1, int(($y2 - $y1 - 0.2) / $pitch))}]
+    set dx [expr {($x2 - $x1) / $nx}]
+    set dy [expr {($y2 - $y1) / $ny}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x [expr {$x1 + ($i + 0.5) * $dx}]
+            set y [expr {$y1 + ($j + 0.5) * $dy}]
+            set h [expr {min($island, $dx - 0.4, $dy - 0.4) / 2.0}]
+            rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+    }
+}
+
+# Test whether x lies inside any of the spans
+proc lna::inside {x spans} {
+    foreach span $spans {
+        if {$x > [lindex $span 0] && $x < [lindex $span 1]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Run metal2 straps from the strips of one net to a bus edge, clear of the spans
+proc lna::risers {info nets net ystrap ybus keep width} {
+    set index 0
+    set count 0
+    foreach s [dict get $info strips] {
+        set sx [lindex $s 0]
+        if {[lindex $nets $index] eq $net && ![inside $sx $keep]} {
+            vwire m2 $sx $ystrap $ybus $width
+            incr count
+        }
+        incr index
+    }
+    return $count
+}

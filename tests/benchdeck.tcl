@@ -39,9 +39,14 @@ proc benchdeck::simulate {deck folder} {
     set channel [open $path w]
     puts $channel $deck
     close $channel
+
+    # Run in the folder, so that files written by the deck land there
+    set here [pwd]
+    cd $folder
     set status [catch {
-        exec env OMP_NUM_THREADS=1 ngspice -b $path 2>@1
+        exec env OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1
     } output]
+    cd $here
     set log [open [file join $folder run.log] w]
     puts $log $output
     close $log

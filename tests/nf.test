@@ -3,6 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] benchdeck.tcl]
+source [file join $benchdeck::root benches lna run.tcl]
 
 set runs [file join $benchdeck::root build tests nf]
 set bench [benchdeck::read benches/lna/noise.sp]
@@ -21,7 +22,7 @@ proc replace_line {deck old new} {
 proc body_noise_lines {deck} {
     set found {}
     foreach pattern {{^\.param rf_weff } {^\.param rf_body } {^\.param rf_head }
-            {^\.model rfhead } {^Rnf } {^Rnh } {^Vnf } {^Fnf }} {
+            {^\.model rfbody } {^\.model rfhead } {^Rnf } {^Rnh } {^Vnf } {^Fnf }} {
         set line [lsearch -inline -regexp [split $deck \n] $pattern]
         if {$line eq ""} {
             error "noise bench has no line matching $pattern"
@@ -52,16 +53,21 @@ test nf-literal-dtemp-85c {bench NF at 85 C agrees with a literal-dtemp source w
 
 puts "nf.test: R_f body noise against 4kTR of the same resistor"
 
-# Deck of R_f alone into an open load, with or without the bench's body noise
+# Deck of R_f alone into an open load, either as the kit models it or with
+# the runner's body tempco and the bench's body noise
 proc resistor_deck {corrected temp} {
     global bench
+    set resistor "XRf rfout gn 0 sky130_fd_pr__res_xhigh_po w={rf_w} l={rf_l}"
+    if {$corrected} {
+        set resistor [lindex [benchrun::correctLengths $resistor [benchrun::bodyScale $temp]] 0]
+    }
     set lines [list \
         "R_f noise check" \
         ".lib $benchdeck::library tt" \
         ".temp $temp" \
         ".include $benchdeck::root/cells/lna/sizes.spice" \
         ".subckt rfonly rfout" \
-        "XRf rfout gn 0 sky130_fd_pr__res_xhigh_po w={rf_w} l={rf_l}" \
+        $resistor \
         "Vg gn 0 0" \
         ".ends" \
         "Xdut rfout rfonly" \
@@ -94,11 +100,11 @@ proc resistor_noise_ratio {corrected temp} {
     set kelvin [expr {$temp + 273.15}]
     set ratio [expr {$noise / (4 * 1.380649e-23 * $kelvin * $resistance)}]
     puts [format "  %s C, %s: R %.1f ohm, noise over 4kTR %.4f" $temp \
-        [expr {$corrected ? "with body noise" : "kit model alone"}] $resistance $ratio]
+        [expr {$corrected ? "with tempco and body noise" : "kit model alone"}] $resistance $ratio]
     return $ratio
 }
 
-foreach temp {27 85} {
+foreach temp {-40 27 85} {
     test rf-body-noise-$temp "R_f with the bench's body noise gives 4kTR within 2% at $temp C" -body {
         benchdeck::agree [resistor_noise_ratio 1 $temp] 1.0 0.02
     } -result 1

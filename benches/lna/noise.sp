@@ -19,15 +19,17 @@ Xdut vdd 0 rfin rfout en fc ibias lna
 
 * Add the thermal noise of R_f's body, which the kit's res_xhigh_po model
 * leaves out because ngspice turns its voltage-dependent body into a
-* noiseless source (with no tempco either). A shorted copy of R_f, with the
-* model's sheet and widths, has a noisy body and noiseless heads, so its
+* noiseless source with no tempco. A shorted copy of R_f, with the model's
+* sheet, widths and body tempco, has a noisy body and noiseless heads, so its
 * short-circuit current is the missing Norton source. A unity CCCS puts it
-* across R_f.
+* across R_f. The copy's tempco matches the body length that
+* benches/lna/run.tcl writes into R_f for the circuit temperature.
 .param rf_weff = {rf_w-0.056+2*sw_polycd-0.0672*max(0.69-rf_w,0)}
 .param rf_body = {sw_sky130_fd_pr__res_xhigh_po_rs*(rf_l-0.0592)/rf_weff}
 .param rf_head = {188.2/(rf_weff+1.41)*sw_poly_head_res}
+.model rfbody r tc1=-2.47e-3 tc2=2.7e-6 tnom=25
 .model rfhead r tc1=-4.3e-4 tc2=-1.3e-5 tnom=25
-Rnf nf1 0 {rf_body}
+Rnf nf1 0 rfbody r={rf_body}
 Rnh nf1 nf2 rfhead r={2*rf_head} noisy=0
 Vnf nf2 0 0
 Fnf rfout xdut.gn Vnf 1
@@ -35,6 +37,7 @@ Fnf rfout xdut.gn Vnf 1
 .control
 noise v(rfout) Vs lin 1 915e6 915e6 1
 setplot noise1
+print all > noise_terms.txt
 
 * Refer the source's share, at the circuit temperature, to T0 = 290 K
 let n_total = onoise_spectrum^2

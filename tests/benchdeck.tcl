@@ -14,21 +14,27 @@ proc benchdeck::read {path} {
     return $text
 }
 
+# Lines of the kit's corner, the temperature and the supply
+proc benchdeck::header {corner temp vdd} {
+    variable library
+    return [list ".lib $library $corner" ".temp $temp" ".param vdd=$vdd"]
+}
+
+# A stand-in for the block with the block's ports and the given elements
+proc benchdeck::stand_in {args} {
+    return [join [list ".subckt lna vdd vss rfin rfout en fc ibias" {*}$args ".ends"] \n]
+}
+
 # Put the kit's corner, temperature, supply and the block in front of a bench,
 # or a stand-in netlist of the block where one is given
 proc benchdeck::assemble {bench corner temp vdd {cells ""}} {
     variable root
-    variable library
     if {$cells eq ""} {
         set cells ".include $root/cells/lna/lna.spice"
     }
     set lines [split [string map [list {$ROOT} $root] $bench] \n]
     set title [lindex $lines 0]
-    set header [list \
-        ".lib $library $corner" \
-        ".temp $temp" \
-        ".param vdd=$vdd" \
-        $cells]
+    set header [concat [header $corner $temp $vdd] [list $cells]]
     return [join [concat [list $title] $header [lrange $lines 1 end]] \n]
 }
 

@@ -6,14 +6,9 @@ source [file join [file dirname [file normalize [info script]]] benchdeck.tcl]
 
 set runs [file join $benchdeck::root build tests benches]
 
-# A stand-in for the block with the block's ports and the given elements
-proc stand_in {args} {
-    return [join [list ".subckt lna vdd vss rfin rfout en fc ibias" {*}$args ".ends"] \n]
-}
-
 # An amplifier stand-in: a given input network, a VCVS to the output
 proc amplifier {input gain} {
-    return [stand_in $input "Eout rfout vss rfin vss $gain" "Rbias vdd ibias 1k"]
+    return [benchdeck::stand_in $input "Eout rfout vss rfin vss $gain" "Rbias vdd ibias 1k"]
 }
 
 # Run the ac bench at tt, 27 C, 1.8 V on a stand-in
@@ -64,7 +59,7 @@ test ac-worst-low {a series capacitor makes S11 worst at 860 MHz} -body {
 puts "benches.test: dc bench against a hand calculation"
 
 test dc-currents {a 1 kohm switched load gives 1.8 mA plus the 0.1 mA bias, and picoamperes off} -body {
-    set cells [stand_in \
+    set cells [benchdeck::stand_in \
         "Sload vdd vss en vss switch" \
         "Sbias vdd ibias en vss switch" \
         "Rin rfin vss 50" \

@@ -1,0 +1,199 @@
+# Wire noise share and the bench runner as a command
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] benchdeck.tcl]
+source [file join $benchdeck::root benches lna run.tcl]
+
+set runs [file join $benchdeck::root build tests benchrun]
+set runner [file join $benchdeck::root benches lna run.tcl]
+
+# Noise terms as print all writes them, 5 nV at the output in all
+set terms [join {
+    "frequency = 9.150000e+08"
+    "inoise_spectrum = 1.000000e-09"
+    "onoise.m.xdut.x4.msky130_fd_pr__nfet_01v8 = 3.000000e-09"
+    "onoise.m.xdut.x4.msky130_fd_pr__nfet_01v8.id = 3.000000e-09"
+    "onoise_r.xdut.rw1 = 1.000000e-09"
+    "onoise_r.xdut.rw1_1overf = 0.000000e+00"
+    "onoise_r.xdut.rw1_thermal = 1.000000e-09"
+    "onoise_r.xdut.rw2 = 2.000000e-09"
+    "onoise_r.xdut.rw2_1overf = 0.000000e+00"
+    "onoise_r.xdut.rw2_thermal = 2.000000e-09"
+    "onoise_r.xdut.rw3 = 5.000000e-10"
+    "onoise_r.xdut.rw3_thermal = 5.000000e-10"
+    "onoise_r.xdut.x389.rend1 = 1.000000e-09"
+    "onoise_rs = 3.000000e-09"
+    "onoise_spectrum = 5.000000e-09"
+} \n]
+
+# An extracted netlist with three wire resistors on two nets
+set extracted [join {
+    ".subckt lna vdd vss rfin rfout en fc ibias"
+    "X4 rfout__label7xt187 gn__label0xt94 vss__label6xt177 vss__label6xt176 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15"
+    "Rw1 vss vss__label6xn2 14.5329"
+    "Rw2 gn gn__label0xn52 1245.73"
+    "Rw3 vss__label6xt1 vss__label6xt2 3.2"
+    ".ends"
+} \n]
+
+# Replace or drop one line of a text
+proc without_line {text old {new ""}} {
+    set lines [split $text \n]
+    set index [lsearch -exact $lines $old]
+    if {$index < 0} {
+        error "line not in the text: $old"
+    }
+    if {$new eq ""} {
+        return [join [lreplace $lines $index $index] \n]
+    }
+    return [join [lreplace $lines $index $index $new] \n]
+}
+
+puts "benchrun.test: wire share on noise terms written by hand"
+
+test wire-share-hand {three wire resistors give (1 + 4 + 0.25) / 25 of the output noise} -body {
+    set folder [file join $runs hand]
+    file mkdir $folder
+    set figures [benchrun::wireFigures $terms $extracted $folder]
+    set channel [open [file join $folder wire_share.txt]]
+    set breakdown [split [string trim [read $channel]] \n]
+    close $channel
+    list [benchdeck::agree [dict get $figures wire_share] 0.21 1e-9] \
+        [lindex $breakdown 0] \
+        [lindex $breakdown 1 0] [benchdeck::agree [lindex $breakdown 1 1] 0.16 1e-6] \
+        [lindex $breakdown 2 0] [benchdeck::agree [lindex $breakdown 2 1] 0.05 1e-6]
+} -errorOutput {*gn*16.00%*vss*5.00%*} -match glob -result {1 {net share} gn 1 vss 1}
+
+test wire-share-no-spectrum {noise terms without onoise_spectrum fail} -body {
+    benchrun::wireFigures [without_line $terms "onoise_spectrum = 5.000000e-09"] \
+        $extracted [file join $runs hand]
+} -returnCodes error -result {the noise terms hold no onoise_spectrum}
+
+test wire-share-garbled {a garbled noise term line fails} -body {
+    benchrun::wireFigures [without_line $terms "onoise_r.xdut.rw2 = 2.000000e-09" \
+        "onoise_r.xdut.rw2 = 2.0.0e-09"] $extracted [file join $runs hand]
+} -returnCodes error -result {garbled noise term line "onoise_r.xdut.rw2 = 2.0.0e-09"}
+
+test wire-share-missing-term {a wire resistor of the netlist without a noise term fails} -body {
+    benchrun::wireFigures [without_line $terms "onoise_r.xdut.rw3 = 5.000000e-10"] \
+        $extracted [file join $runs hand]
+} -returnCodes error -result {1 of 3 wire resistors have no noise term (first rw3)}
+
+test wire-share-no-wires {a netlist without Rw gives no wire_share and says why} -body {
+    set schematic [without_line [without_line [without_line $extracted \
+        "Rw1 vss vss__label6xn2 14.5329"] "Rw2 gn gn__label0xn52 1245.73"] \
+        "Rw3 vss__label6xt1 vss__label6xt2 3.2"]
+    benchrun::wireFigures $terms $schematic [file join $runs hand]
+} -errorOutput "run.tcl: no wire_share: the netlist has no Rw wire resistor*" \
+    -match glob -result {}
+
+puts "benchrun.test: the noise bench through the runner on a stand-in"
+
+# Run the runner as signoff does, with the given settings, and return its
+# exit code, standard output and standard error
+proc run_bench {bench folder settings} {
+    global runner
+    file mkdir $folder
+    set errors [file join $folder stderr.txt]
+    set status [catch {
+        exec env {*}$settings [info nameofexecutable] $runner $bench 2> $errors
+    } output options]
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            error "runner did not start: $output"
+        }
+        set code [lindex $errorcode 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set channel [open $errors]
+    set stderr [string trim [read $channel]]
+    close $channel
+    return [list $code $output $stderr]
+}
+
+# Write a header and a stand-in netlist for one run, and return the settings
+proc stand_in_settings {folder temp cells} {
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set netlist [file join $folder cells.spice]
+    foreach {path text} [list $header [join [benchdeck::header tt $temp 1.8] \n] $netlist $cells] {
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+    }
+    return [list SIGNOFF_DIR=$folder SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+        SIGNOFF_TEMP=$temp SIGNOFF_CORNER=tt]
+}
+
+# A matched input of 5 ohm of wire and a 45 ohm termination, a VCVS to the output
+set matched [benchdeck::stand_in \
+    "Rw1 rfin rfin__label0xn1 5" \
+    "Rterm rfin__label0xn1 gn 45" \
+    "Vgn gn vss 0" \
+    "Eout rfout vss rfin vss 5" \
+    "Rbias vdd ibias 1k"]
+
+test wire-share-stand-in {5 ohm of wire in a 100 ohm loop gives a wire share of 0.05} -body {
+    set folder [file join $runs stand-in]
+    lassign [run_bench benches/lna/noise.sp $folder [stand_in_settings $folder 27 $matched]] \
+        code output stderr
+    puts "  exit $code, stdout: [join [split $output \n] {; }]"
+    foreach line [split $stderr \n] {
+        puts "  | $line"
+    }
+
+    # Every line of the output must be a figure
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "not a figure line: $line"
+        }
+        dict set figures $name $value
+    }
+
+    # The three resistors see the same current, so each share is R / 100 ohm
+    set share [dict get $figures wire_share]
+    set nf [dict get $figures nf_db]
+    set hand_nf [expr {10 * log10(1 + 300.15 / 290.0)}]
+    puts [format "  wire_share %s, hand 0.05; nf_db %s, hand %.4f" $share $nf $hand_nf]
+    list $code [benchdeck::agree $share 0.05 0.0005] [benchdeck::agree $nf $hand_nf 0.01] \
+        [file exists [file join $folder wire_share.txt]]
+} -result {0 1 1 1}
+
+puts "benchrun.test: runner failures"
+
+test runner-missing-netlist {a missing netlist gives a one-line error and a non-zero exit} -body {
+    set folder [file join $runs missing]
+    set settings [stand_in_settings $folder 27 $matched]
+    set settings [lmap item $settings {
+        expr {[string match SIGNOFF_NETLIST=* $item] ? "SIGNOFF_NETLIST=$folder/nokit.spice" : $item}
+    }]
+    lassign [run_bench benches/lna/noise.sp $folder $settings] code output stderr
+    puts "  exit $code, stderr: $stderr"
+    list $code $output [llength [split $stderr \n]] [string match "run.tcl: no file *nokit.spice" $stderr]
+} -result {1 {} 1 1}
+
+test runner-missing-temp {an unset SIGNOFF_TEMP gives a one-line error and a non-zero exit} -body {
+    set folder [file join $runs no-temp]
+    set settings [lsearch -all -inline -not [stand_in_settings $folder 27 $matched] SIGNOFF_TEMP=*]
+    lassign [run_bench benches/lna/noise.sp $folder [concat -u SIGNOFF_TEMP $settings]] \
+        code output stderr
+    puts "  exit $code, stderr: $stderr"
+    list $code $output $stderr
+} -result {1 {} {run.tcl: SIGNOFF_TEMP is not set}}
+
+test runner-ngspice-error {an ngspice error gives a one-line error and a non-zero exit} -body {
+    set folder [file join $runs ngspice-error]
+    set broken [benchdeck::stand_in "Rin rfin vss 50" "Xbad rfout vss nokit_device"]
+    lassign [run_bench benches/lna/ac.sp $folder [stand_in_settings $folder 27 $broken]] \
+        code output stderr
+    set last [lindex [split $stderr \n] end]
+    puts "  exit $code, last line: $last"
+    list $code $output [string match "run.tcl: ngspice *" $last] \
+        [file exists [file join $folder ngspice.log]]
+} -result {1 {} 1 1}
+
+cleanupTests

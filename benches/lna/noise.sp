@@ -37,6 +37,8 @@ Fnf rfout xdut.gn Vnf 1
 .control
 noise v(rfout) Vs lin 1 915e6 915e6 1
 setplot noise1
+
+* Write every noise term into the run folder for the wire share
 print all > noise_terms.txt
 
 * Refer the source's share, at the circuit temperature, to T0 = 290 K

@@ -23,7 +23,7 @@ The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and th
 |---|---|
 | cells/lna/ | The block's netlist (lna.spice) and its sizes (sizes.spice) |
 | layout/lna/ | Magic Tcl that draws the block from the sizes file |
-| benches/lna/ | ngspice benches ac.sp, noise.sp and dc.sp that `signoff` runs |
+| benches/lna/ | ngspice benches ac.sp, noise.sp and dc.sp, and run.tcl, through which `signoff` runs ac.sp and noise.sp |
 | signoff/ | lna.toml, the locked lna.limits.toml and the pending list |
 | tests/ | tcltest files, the runner all.tcl, tests/cases/ for inputs written here |
 | doc/ | Design notes of the block and the design review table |
@@ -35,8 +35,10 @@ The design, its sizes and the reasons for them are in doc/lna_design.md. The ben
 | Bench | Analyses | Figures |
 |---|---|---|
 | benches/lna/ac.sp | .ac from 860 to 960 MHz in 10 MHz steps and at 915 MHz, 50 ohm port, 0.2 pF load | ac.s11_max_db, ac.gain_db |
-| benches/lna/noise.sp | .noise at 915 MHz, NF referred to a 290 K source | noise.nf_db |
+| benches/lna/noise.sp | .noise at 915 MHz, NF referred to a 290 K source | noise.nf_db, noise.rf_share, noise.wire_share |
 | benches/lna/dc.sp | Operating point with en high, then with en low | dc.idd_ma, dc.ioff_ua |
+
+ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs the ac and noise benches as commands through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. The dc bench stays a plain deck, because no DC current flows in R_f or R_B.
 
 While you design, `signoff sim signoff/lna.toml ac --schematic --corner tt` runs one bench on the schematic and prints what it measures.
 

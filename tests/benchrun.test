@@ -88,6 +88,20 @@ test wire-share-no-wires {a netlist without Rw gives no wire_share and says why}
 } -errorOutput "run.tcl: no wire_share: the netlist has no Rw wire resistor*" \
     -match glob -result {}
 
+puts "benchrun.test: figures picked from the ngspice output"
+
+test figures-picked {the printed figures come back in the order of the bench's print lines} -body {
+    benchrun::figures "Note: ok\nrf_share = 8.2e-02\nnf_db = 3.27e+00\n" {nf_db rf_share}
+} -result {nf_db 3.27e+00 rf_share 8.2e-02}
+
+test figures-missing {a figure that ngspice did not print fails} -body {
+    benchrun::figures "nf_db = 3.27e+00\n" {nf_db rf_share}
+} -returnCodes error -result {ngspice printed no rf_share}
+
+test figures-garbled {a figure printed as nan fails} -body {
+    benchrun::figures "nf_db = nan\nrf_share = 8.2e-02\n" {nf_db rf_share}
+} -returnCodes error -result {garbled value for nf_db: "nf_db = nan"}
+
 puts "benchrun.test: the noise bench through the runner on a stand-in"
 
 # Run the runner as signoff does, with the given settings, and return its
@@ -195,5 +209,34 @@ test runner-ngspice-error {an ngspice error gives a one-line error and a non-zer
     list $code $output [string match "run.tcl: ngspice *" $last] \
         [file exists [file join $folder ngspice.log]]
 } -result {1 {} 1 1}
+
+# Write a small bench deck of a resistor with the given .control lines
+proc small_bench {folder args} {
+    file mkdir $folder
+    set path [file join $folder bench.sp]
+    set channel [open $path w]
+    puts $channel [join [list "Runner check" "Vs in 0 1" "R1 in 0 1k" \
+        ".control" "op" {*}$args ".endc" ".end"] \n]
+    close $channel
+    return $path
+}
+
+test runner-ngspice-error-line {an ngspice error line fails the run even when ngspice exits 0} -body {
+    set folder [file join $runs error-line]
+    set bench [small_bench $folder "let y = 2" "let x = v(nokit)" "print y"]
+    lassign [run_bench $bench $folder [stand_in_settings $folder 27 $matched]] code output stderr
+    set last [lindex [split $stderr \n] end]
+    puts "  exit $code, last line: $last"
+    list $code $output [string match "run.tcl: ngspice error *" $last]
+} -result {1 {} 1}
+
+test runner-missing-terms {a noise terms file that ngspice did not write fails the run} -body {
+    set folder [file join $runs missing-terms]
+    set bench [small_bench $folder "let y = 2" "print y" "if 0" "print all > noise_terms.txt" "end"]
+    lassign [run_bench $bench $folder [stand_in_settings $folder 27 $matched]] code output stderr
+    set last [lindex [split $stderr \n] end]
+    puts "  exit $code, last line: $last"
+    list $code $output [string match "run.tcl: ngspice wrote no noise terms *" $last]
+} -result {1 {} 1}
 
 cleanupTests

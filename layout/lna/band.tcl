@@ -38,14 +38,16 @@ proc lna::draw_m1 {xleft yc} {
     set active [size m1_nf]
     set fingers [list vss {*}[lrepeat $active gn] vss]
     set info [put_from lna_m1 $xleft $yc]
+    gate_bus $info 1 $active
+    ring_straps {*}[dict get $info ring] {}
     set nets {}
     for {set s 0} {$s <= $active + 2} {incr s} {
         lappend nets [expr {$s % 2 || $s == 0 || $s == $active + 2 ? "vss" : "rfout"}]
     }
 
     # Join the gate contacts
-    set top [gate_bars $info $fingers top gn 0.3]
-    set bottom [gate_bars $info $fingers bottom gn 0.3]
+    set top [gate_bars $info $fingers top gn 0.1]
+    set bottom [gate_bars $info $fingers bottom gn 0.1]
     gate_tie $info 0 0
     gate_tie $info [expr {$active + 1}] [expr {$active + 2}]
 
@@ -157,7 +159,7 @@ proc lna::m2_ring_span {} {
             lappend ys [lindex $g 1] [lindex $g 3]
         }
     }
-    return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.47}] [expr {[tcl::mathfunc::max {*}$ys] + 0.47}]]
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.55}] [expr {[tcl::mathfunc::max {*}$ys] + 0.55}]]
 }
 
 # Input pfet M2 in two halves about the mirror diode MBp, drains facing M1
@@ -174,6 +176,8 @@ proc lna::draw_m2 {xleft yc} {
     set diode [put lna_mbp [expr {$x - [lindex [shape lna_mbp strips] 0 0]}] $yc]
     set x [expr {[lindex [dict get $diode strips] end 0] + $m2_gap}]
     set right [put lna_m2s [expr {$x - $first}] $yc]
+    gate_bus $left 1 [expr {$half - 1}]
+    gate_bus $right 1 [expr {$half - 1}]
     set xright [expr {[lindex [dict get $right strips] end 0] + $m2_inset}]
 
     # Ring of n-tap on vddv around all three
@@ -201,8 +205,8 @@ proc lna::draw_m2 {xleft yc} {
 
     # Gate bars of both halves, rejoined over the diode
     foreach side {top bottom} {
-        set bars [concat [gate_bars $left $left_fingers $side gp 0.3] \
-                      [gate_bars $right $right_fingers $side gp 0.3]]
+        set bars [concat [gate_bars $left $left_fingers $side gp 0.12] \
+                      [gate_bars $right $right_fingers $side gp 0.12]]
         jumpers $bars
         set $side $bars
     }
@@ -235,17 +239,34 @@ proc lna::draw_m2 {xleft yc} {
     # Join the bottom gate bars to the top ones on metal3 at both row ends
     lassign [lindex $top 0] tx1 ty1 tx2 ty2
     lassign [lindex $bottom 0] bx1 by1 bx2 by2
-    set links [list [expr {max($tx1, $bx1) + 0.2}]]
+    set links [list [expr {max($tx1, $bx1) + 0.7}]]
     lassign [lindex $top end] tx1 ty1 tx2 ty2
     lassign [lindex $bottom end] bx1 by1 bx2 by2
-    lappend links [expr {min($tx2, $bx2) - 0.2}]
+    lappend links [expr {min($tx2, $bx2) - 0.7}]
     set ylow [expr {($by1 + $by2) / 2.0}]
     set yhigh [expr {($ty1 + $ty2) / 2.0}]
     foreach x $links {
-        stack $x $ylow 3
-        stack $x $yhigh 3
-        vwire m3 $x $ylow $yhigh 0.5
+        foreach y [list $ylow $yhigh] {
+            via_row 1 $x $y 1.0
+            via_row 2 $x $y 1.0
+        }
+        vwire m3 $x $ylow $yhigh 1.0
     }
+
+    # Feed the top gate bars from a metal3 bar over them, through stacks
+    # every 6 um clear of the jumpers over the diode
+    lassign [lindex $top 0] x1 y1 x2 y2
+    lassign [lindex $top 1] x3 y3 x4 y4
+    set jumper [list [expr {$x2 - 1.2}] [expr {$x3 + 1.2}]]
+    set stacks {}
+    for {set x [expr {[lindex $links 0] + 6.0}]} {$x < [lindex $links 1] - 3.0} {set x [expr {$x + 6.0}]} {
+        if {[inside $x [list $jumper]]} {continue}
+        via_row 1 $x $yhigh 1.0
+        via_row 2 $x $yhigh 1.0
+        lappend stacks [list [expr {$x - 0.9}] [expr {$x + 0.9}]]
+    }
+    rect m3 [expr {[lindex $links 0] - 0.5}] [expr {$yhigh - 0.205}] \
+        [expr {[lindex $links 1] + 0.5}] [expr {$ytop - 0.1}]
 
     # Keep the output straps clear of the jumpers and the links
     set keep {}
@@ -253,7 +274,7 @@ proc lna::draw_m2 {xleft yc} {
     lassign [lindex $bottom 1] x3 y3 x4 y4
     lappend keep [list [expr {$x2 - 0.6}] [expr {$x3 + 0.6}]]
     foreach x $links {
-        lappend keep [list [expr {$x - 0.6}] [expr {$x + 0.6}]]
+        lappend keep [list [expr {$x - 0.9}] [expr {$x + 0.9}]]
     }
     dict set band m2_keep $keep
 
@@ -262,7 +283,9 @@ proc lna::draw_m2 {xleft yc} {
     foreach g [dict get $diode gates] {
         lassign $g x1 y1 x2 y2 side
         if {$side eq "top"} {
-            drop upper ibias [expr {($x1 + $x2) / 2.0}] $y2 m1 0.26
+            set xi [expr {($x1 + $x2) / 2.0}]
+            ring_straps $xleft $ybottom $xright $ytop [list [list [expr {$xi - 0.6}] [expr {$xi + 0.6}]]]
+            drop upper ibias $xi $y2 m1 0.26
             break
         }
     }
@@ -270,6 +293,7 @@ proc lna::draw_m2 {xleft yc} {
     dict set band m2_nets [list $left_nets $diode_nets $right_nets]
     dict set band m2_source $upper
     dict set band m2_links $links
+    dict set band m2_stacks $stacks
     lassign [lindex $top 0] x1 y1 x2 y2
     lassign [lindex $top 1] x3 y3 x4 y4
     dict set band m2_jumper [list [expr {$x2 - 0.7}] [expr {$x3 + 0.7}]]
@@ -284,9 +308,9 @@ proc lna::draw_vddv_bus {m2 x1} {
     set links [dict get $band m2_links]
     set x2 [expr {[lindex $links end] - 0.9}]
     bus $x1 $ybottom $x2 $ytop {m2 m3}
-    set keep [list [dict get $band m2_jumper]]
+    set keep [list [dict get $band m2_jumper] {*}[dict get $band m2_stacks] [list [expr {$x2 - 0.3}] 1e9]]
     foreach x $links {
-        lappend keep [list [expr {$x - 0.8}] [expr {$x + 0.8}]]
+        lappend keep [list [expr {$x - 0.9}] [expr {$x + 0.9}]]
     }
     set count 0
     foreach part [dict get $band m2_parts] nets [dict get $band m2_nets] {
@@ -294,12 +318,10 @@ proc lna::draw_vddv_bus {m2 x1} {
                         [expr {$ybottom + 0.3}] $keep 0.5]
     }
 
-    # Ring sides up into the bus
-    foreach side {left right} {
-        set x [ring_side $m2 $side]
-        rect m1 [expr {$x - 0.1}] [expr {[ring_edge $m2 top] - 0.6}] [expr {$x + 0.1}] [expr {$ybottom + 0.4}]
-        via 1 $x [expr {$ybottom + 0.3}]
-    }
+    # Left ring side up into the bus, the right one ends under the gp feed
+    set x [ring_side $m2 left]
+    rect m1 [expr {$x - 0.1}] [expr {[ring_edge $m2 top] - 0.6}] [expr {$x + 0.1}] [expr {$ybottom + 0.4}]
+    via 1 $x [expr {$ybottom + 0.3}]
     dict set band vddv_bus [list $x1 $ybottom $x2 $ytop]
     puts "lna: switched supply bus over M2 with $count source risers"
 }
@@ -421,6 +443,7 @@ proc lna::draw_band {xleft yc} {
     rect m2 $dx2 $yrun1 [expr {$x + 0.2}] $yrun2
     via 1 $x $yrun
     drop lower rfout $x $yrun m1 0.26
+    dict set band rfout_pin [list [expr {$x - 1.0}] $yrun]
     puts "lna: drew input pair, feedback resistor and RF pull-downs"
 
     # Switch pfet in a vddv well of its own

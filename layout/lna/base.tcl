@@ -73,18 +73,21 @@ proc lna::via {kind x y} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Draw a row of via cuts of the given width, with pads on both metals
+# Draw a row of via cuts of the given width, with pads on both metals that
+# keep the wide enclosure along the row and the narrow one across it
 proc lna::via_row {kind x y width} {
     switch $kind {
-        1 {set cut via1; set size 0.26; set lower m1; set upper m2}
-        2 {set cut via2; set size 0.28; set lower m2; set upper m3}
-        3 {set cut via3; set size 0.32; set lower m3; set upper m4}
+        1 {set cut via1; set size 0.26; set lower {m1 0.06 0.03}; set upper {m2 0.085 0.055}}
+        2 {set cut via2; set size 0.28; set lower {m2 0.085 0.04}; set upper {m3 0.065 0.065}}
+        3 {set cut via3; set size 0.32; set lower {m3 0.09 0.06}; set upper {m4 0.065 0.065}}
     }
     set w [expr {$width / 2.0}]
     set h [expr {$size / 2.0}]
-    set pad [expr {$h + 0.06}]
-    rect $lower [expr {$x - $w - 0.06}] [expr {$y - $pad}] [expr {$x + $w + 0.06}] [expr {$y + $pad}]
-    rect $upper [expr {$x - $w - 0.06}] [expr {$y - $pad}] [expr {$x + $w + 0.06}] [expr {$y + $pad}]
+    foreach pad [list $lower $upper] {
+        lassign $pad layer along across
+        rect $layer [expr {$x - $w - $along}] [expr {$y - $h - $across}] \
+            [expr {$x + $w + $along}] [expr {$y + $h + $across}]
+    }
     rect $cut [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
 }
 

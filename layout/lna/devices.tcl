@@ -15,7 +15,8 @@ proc lna::device {cell kind settings} {
         dict set params $key $value
     }
     sky130::${kind}_draw $params
-    save [file join $magdir $cell]
+    cellname filepath $cell $magdir
+    save
     parse $cell
 }
 

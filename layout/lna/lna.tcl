@@ -7,6 +7,7 @@ foreach part {base devices rows band supply mim route} {
 }
 
 set lna::magdir [file join $lna_root build mag]
+file delete -force $lna::magdir
 file mkdir $lna::magdir
 lna::read_sizes [file join $lna_root cells lna sizes.spice]
 
@@ -67,7 +68,8 @@ lassign [dict get $lna::band vss_bus] x1 y1 x2 y2
 lna::label_net vdd m2 {*}[dict get $lna::band vdd_pin] 1
 lna::label_edge vss m3 $x1 $y1 $x2 [expr {$y1 + 0.08}]
 lna::label_net rfin m3 {*}[dict get $lna::mims rfin] 1
-foreach {net channel} {rfout lower en upper fc upper ibias lower} {
+lna::label_net rfout m2 {*}[dict get $lna::band rfout_pin] 1
+foreach {net channel} {en upper fc upper ibias lower} {
     set x [expr {[lindex [dict get $spans $channel $net] 0] + 0.3}]
     lna::label_net $net m2 $x [dict get $tracks $channel $net] 1
 }

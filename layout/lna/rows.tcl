@@ -46,6 +46,58 @@ proc lna::finger_of {info gx} {
     return [expr {$count - 1}]
 }
 
+# Join the gate ends of fingers first to last on both sides with a poly bar,
+# and contact every finger end to it, so that each finger is fed from both
+# ends. At L = 0.15 um the generator contacts a finger at one end only.
+proc lna::gate_bus {info first last} {
+    set strips [dict get $info strips]
+    foreach side {top bottom} {
+        set pads {}
+        foreach g [dict get $info gates] {
+            if {[lindex $g 4] eq $side} {
+                lappend pads $g
+            }
+        }
+        lassign [lindex $pads 0] px1 py1 px2 py2
+        set xs {}
+        for {set f $first} {$f <= $last} {incr f} {
+            lappend xs [expr {([lindex $strips $f 0] + [lindex $strips [expr {$f + 1}] 0]) / 2.0}]
+        }
+        # Pull an end of the bar back to the finger where the neighbour outside
+        # the range has a pad on this side, and leave that finger uncut there
+        set centres [lmap g $pads {expr {([lindex $g 0] + [lindex $g 2]) / 2.0}}]
+        set pitch [expr {[lindex $xs 1] - [lindex $xs 0]}]
+        set cut $xs
+        set xa [expr {[lindex $xs 0] - 0.165}]
+        set xb [expr {[lindex $xs end] + 0.165}]
+        foreach end {0 end} sign {-1 1} {
+            set neighbour [expr {[lindex $xs $end] + $sign * $pitch}]
+            foreach c $centres {
+                if {abs($c - $neighbour) < 0.1} {
+                    set cut [lreplace $cut {*}[lrepeat 2 [lsearch $cut [lindex $xs $end]]]]
+                    if {$sign < 0} {
+                        set xa [expr {[lindex $xs 0] - 0.075}]
+                    } else {
+                        set xb [expr {[lindex $xs end] + 0.075}]
+                    }
+                }
+            }
+        }
+        set edge [expr {$side eq "top" ? [lindex $strips 0 2] + 0.06 : [lindex $strips 0 1] - 0.06}]
+        rect poly $xa [expr {$py1 - 0.08}] $xb [expr {$py2 + 0.08}]
+
+        # Keep the li bar to the contact height, 0.17 um clear of the strips
+        rect li [expr {[lindex $cut 0] - 0.165}] $py1 [expr {[lindex $cut end] + 0.165}] $py2
+        foreach x $xs {
+            rect poly [expr {$x - 0.075}] $edge [expr {$x + 0.075}] $py1
+        }
+        foreach x $cut {
+            rect pc [expr {$x - 0.085}] $py1 [expr {$x + 0.085}] $py2
+            rect viali [expr {$x - 0.085}] $py1 [expr {$x + 0.085}] $py2
+        }
+    }
+}
+
 # Join same-net gate contacts on one side into metal1 bars
 proc lna::gate_bars {info fingers side net ext} {
     set runs {}
@@ -146,6 +198,33 @@ proc lna::drop {channel net x y layer width} {
     lappend drops [list $channel $net [grid $x] $y $layer $width]
 }
 
+# Strap the top and bottom sides of a ring on metal1, clear of the gaps
+proc lna::ring_straps {x1 y1 x2 y2 gaps} {
+    set c 0.17
+    set spans [list [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]]]
+    foreach gap $gaps {
+        set next {}
+        foreach span $spans {
+            lassign $span a b
+            lassign $gap g1 g2
+            if {$g2 <= $a || $g1 >= $b} {
+                lappend next $span
+                continue
+            }
+            if {$g1 - $a > 0.5} {lappend next [list $a $g1]}
+            if {$b - $g2 > 0.5} {lappend next [list $g2 $b]}
+        }
+        set spans $next
+    }
+    foreach ya [list $y1 [expr {$y2 - $c}]] {
+        foreach span $spans {
+            lassign $span a b
+            rect viali $a $ya $b [expr {$ya + $c}]
+            rect m1 [expr {$a - 0.06}] [expr {$ya - 0.03}] [expr {$b + 0.06}] [expr {$ya + $c + 0.03}]
+        }
+    }
+}
+
 # Draw a tap ring, metal1 on the listed sides
 proc lna::tap_ring {x1 y1 x2 y2 kind sides} {
     set contact [dict get {ptap psc ntap nsc} $kind]
@@ -176,7 +255,7 @@ proc lna::tap_ring {x1 y1 x2 y2 kind sides} {
             set xa [expr {$x2 - $c}]
         }
         rect viali $xa [expr {$y1 + 0.3}] [expr {$xa + $c}] [expr {$y2 - 0.3}]
-        rect m1 [expr {$xa - 0.03}] [expr {$y1 + 0.27}] [expr {$xa + $c + 0.03}] [expr {$y2 - 0.27}]
+        rect m1 [expr {$xa - 0.03}] [expr {$y1 + 0.24}] [expr {$xa + $c + 0.03}] [expr {$y2 - 0.24}]
     }
 }
 

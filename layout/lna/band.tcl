@@ -60,19 +60,27 @@ proc lna::draw_m1 {xleft yc} {
     ring_tie $info 0 left
     ring_tie $info [expr {$active + 2}] right
 
-    # Gate stacks to metal3 at both ends and the centre of each bar, linked
-    # across the row, and three more on the top bar for the feeds from above
+    # Gate stacks to metal3 bars over both gate bars, every 6 um, linked
+    # across the row at both ends and the centre. The feeds from above land
+    # on the top bar.
     set xc [dict get $info x]
     lassign [bar_centre [lindex $top 0]] bx ytop
     lassign [bar_centre [lindex $bottom 0]] bx ybottom
     set ends [list [expr {max([lindex $top 0 0], [lindex $bottom 0 0]) + 0.7}] \
                   [expr {min([lindex $top end 2], [lindex $bottom end 2]) - 0.7}]]
-    set feeds [list [expr {$xc - 16.8}] $xc [expr {$xc + 16.8}]]
-    foreach x [list {*}$ends $xc] {
-        via_row 1 $x $ybottom 1.0
-        via_row 2 $x $ybottom 1.0
-        via_row 1 $x $ytop 1.0
-        via_row 2 $x $ytop 1.0
+    set feeds [list [expr {$xc - 18.0}] [expr {$xc - 9.0}] $xc [expr {$xc + 9.0}] [expr {$xc + 18.0}]]
+    set links [list {*}$ends $xc]
+    set stacks $links
+    for {set x [expr {$xc + 6.0}]} {$x < [lindex $ends 1] - 2.0} {set x [expr {$x + 6.0}]} {
+        lappend stacks $x [expr {2 * $xc - $x}]
+    }
+    foreach x $stacks {
+        foreach y [list $ybottom $ytop] {
+            via_row 1 $x $y 1.0
+            via_row 2 $x $y 1.0
+        }
+    }
+    foreach x $links {
         vwire m3 $x $ybottom $ytop 1.0
     }
     foreach x $feeds {
@@ -80,13 +88,20 @@ proc lna::draw_m1 {xleft yc} {
         via_row 2 $x $ytop 1.6
         via_row 3 $x $ytop 1.6
     }
+    set x1 [expr {[lindex $ends 0] - 0.6}]
+    set x2 [expr {[lindex $ends 1] + 0.6}]
+    rect m3 $x1 [expr {$ytop - 0.205}] $x2 [expr {[ring_edge $info top] + 0.3}]
+    rect m3 $x1 [expr {[ring_edge $info bottom] + 0.1}] $x2 [expr {$ybottom + 0.205}]
     dict set band gn_x $xc
     dict set band gn_top $ytop
     dict set band gn_feeds $feeds
     dict set band feeds [lmap x $feeds {list [expr {$x - 1.8}] [expr {$x + 1.8}]}]
     dict set band gn_end [list [expr {[lindex $bottom end 2] - 0.2}] $ybottom]
     set spans {}
-    foreach x [list {*}$ends {*}$feeds] {
+    foreach x $stacks {
+        lappend spans [list [expr {$x - 1.1}] [expr {$x + 1.1}]]
+    }
+    foreach x $feeds {
         lappend spans [list [expr {$x - 1.3}] [expr {$x + 1.3}]]
     }
     dict set band m1_stacks $spans
@@ -106,7 +121,7 @@ proc lna::draw_vss_bus {m1 x1 x2} {
     lassign [dict get $band gn_end] xend
     set keep [list {*}[dict get $band m1_stacks] [list [expr {$xend - 0.8}] [ring_edge $m1 right]]]
     set count [risers $m1 [dict get $band m1_nets] vss [lindex [dict get $band m1_source] 0] \
-                   [expr {$ytop - 0.3}] $keep 0.5]
+                   [expr {$ytop - 0.3}] $keep 0.7]
 
     # Ring sides straight down into the bus
     foreach side {left right} {
@@ -415,9 +430,9 @@ proc lna::draw_band {xleft yc} {
     set xc [dict get $m1 x]
     set m2 [draw_m2 [expr {$xc - [m2_width] / 2.0}] $yp]
 
-    # Space the drain straps 4.8 um apart, because each one crosses both
-    # gate bars and adds Miller capacitance on gn and gp.
-    join_rows 4.8
+    # Space the drain straps 2.4 um apart, because each one crosses both
+    # gate bars and adds Miller capacitance on gn and gp
+    join_rows 2.4
 
     # Ground bus under M1 and switched supply bus over M2, out to the rails
     variable rails

@@ -33,9 +33,9 @@ proc lna::draw_mims {xleft ybottom} {
     set link [lindex [dict get $band m2_links] end]
     set gp_x [expr {$right + 2.9}]
     set gp_y [expr {($vy1 + $vy2) / 2.0}]
-    rect m3 $right [lindex $row_bottom 2] [expr {$gp_x + 2.5}] [lindex $row_top 2]
-    bus [expr {$gp_x - 1.5}] [expr {$gp_y - 1.0}] [expr {$gp_x + 2.5}] [lindex $row_top 2] {m2 m3}
-    bus [expr {$link - 0.5}] [expr {$gp_y - 1.0}] [expr {$gp_x + 2.5}] [expr {$gp_y + 1.0}] {m2 m3}
+    rect m3 $right [lindex $row_bottom 2] [expr {$gp_x + 4.5}] [lindex $row_top 2]
+    bus [expr {$gp_x - 1.5}] [expr {$gp_y - 1.2}] [expr {$gp_x + 4.5}] [lindex $row_top 2] {m2 m3}
+    bus [expr {$link - 0.5}] [expr {$gp_y - 1.2}] [expr {$gp_x + 4.5}] [expr {$gp_y + 1.2}] {m2 m3}
 
     # Top plates joined by columns on metal4, then a bus and feeds down to M1
     set bus_y [expr {[lindex $row_bottom 0] - 2.4}]

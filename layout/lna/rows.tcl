@@ -220,6 +220,18 @@ proc lna::ring_straps {x1 y1 x2 y2 gaps} {
         foreach span $spans {
             lassign $span a b
             rect viali $a $ya $b [expr {$ya + $c}]
+
+            # Run the metal on to the corners where no gap stops it, so that it
+            # meets the metal of the side straps
+            set y3 [expr {$ya == $y1 ? $y1 + 0.4 : $y2 - 0.4}]
+            if {$a == $x1 + 0.5} {
+                set a [expr {$x1 - 0.03}]
+                rect m1 [expr {$x1 - 0.03}] $ya [expr {$x1 + $c + 0.03}] $y3
+            }
+            if {$b == $x2 - 0.5} {
+                set b [expr {$x2 + 0.03}]
+                rect m1 [expr {$x2 - $c - 0.03}] $ya [expr {$x2 + 0.03}] $y3
+            }
             rect m1 [expr {$a - 0.06}] [expr {$ya - 0.03}] [expr {$b + 0.06}] [expr {$ya + $c + 0.03}]
         }
     }

@@ -38,7 +38,8 @@ proc lna::draw_m1 {xleft yc} {
     set active [size m1_nf]
     set fingers [list vss {*}[lrepeat $active gn] vss]
     set info [put_from lna_m1 $xleft $yc]
-    gate_bus $info 1 $active
+    gate_bus $info 1 $active 2
+    tap_ring {*}[dict get $info ring] ptap {left right}
     ring_straps {*}[dict get $info ring] {}
     set nets {}
     for {set s 0} {$s <= $active + 2} {incr s} {
@@ -46,8 +47,8 @@ proc lna::draw_m1 {xleft yc} {
     }
 
     # Join the gate contacts
-    set top [gate_bars $info $fingers top gn 0.1]
-    set bottom [gate_bars $info $fingers bottom gn 0.1]
+    set top [gate_bars $info $fingers top gn 0.37]
+    set bottom [gate_bars $info $fingers bottom gn 0.37]
     gate_tie $info 0 0
     gate_tie $info [expr {$active + 1}] [expr {$active + 2}]
 
@@ -174,7 +175,7 @@ proc lna::m2_ring_span {} {
             lappend ys [lindex $g 1] [lindex $g 3]
         }
     }
-    return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.55}] [expr {[tcl::mathfunc::max {*}$ys] + 0.55}]]
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.75}] [expr {[tcl::mathfunc::max {*}$ys] + 0.75}]]
 }
 
 # Input pfet M2 in two halves about the mirror diode MBp, drains facing M1
@@ -191,8 +192,8 @@ proc lna::draw_m2 {xleft yc} {
     set diode [put lna_mbp [expr {$x - [lindex [shape lna_mbp strips] 0 0]}] $yc]
     set x [expr {[lindex [dict get $diode strips] end 0] + $m2_gap}]
     set right [put lna_m2s [expr {$x - $first}] $yc]
-    gate_bus $left 1 [expr {$half - 1}]
-    gate_bus $right 1 [expr {$half - 1}]
+    gate_bus $left 1 [expr {$half - 1}] 2
+    gate_bus $right 1 [expr {$half - 1}] 2
     set xright [expr {[lindex [dict get $right strips] end 0] + $m2_inset}]
 
     # Ring of n-tap on vddv around all three
@@ -220,8 +221,8 @@ proc lna::draw_m2 {xleft yc} {
 
     # Gate bars of both halves, rejoined over the diode
     foreach side {top bottom} {
-        set bars [concat [gate_bars $left $left_fingers $side gp 0.12] \
-                      [gate_bars $right $right_fingers $side gp 0.12]]
+        set bars [concat [gate_bars $left $left_fingers $side gp 0.37] \
+                      [gate_bars $right $right_fingers $side gp 0.37]]
         jumpers $bars
         set $side $bars
     }

@@ -123,8 +123,9 @@ proc lna::draw_devices {} {
 
     # Input nfet row with a dummy finger at each end
     set w [finger_width [size m1_w] [size m1_nf]]
-    device lna_m1 sky130_fd_pr__nfet_01v8 [list {*}$common w $w l [size m1_l] \
+    device lna_m1 sky130_fd_pr__nfet_01v8 [list {*}$common guard 0 w $w l [size m1_l] \
         nf [expr {[size m1_nf] + 2}]]
+    ring_about lna_m1 0.8
 
     # M2 halves with one outer dummy each, and the diode between them
     set bare {guard 0 topc 1 botc 1}
@@ -162,6 +163,21 @@ proc lna::draw_devices {} {
         [list w [size rb_w] l [size rb_l] viagl 100 viagr 100]
     device lna_mim sky130_fd_pr__cap_mim_m3_1 [list w [size cmim_w] l [size cmim_l]]
     puts "lna: drew resistors and MIM unit"
+}
+
+# Record the ring that the layout draws round a row with no guard ring of
+# its own, 0.35 um from the diffusion and a margin past the gate contacts
+proc lna::ring_about {cell margin} {
+    variable shapes
+    set strips [shape $cell strips]
+    set ys {}
+    foreach g [shape $cell gates] {
+        lappend ys [lindex $g 1] [lindex $g 3]
+    }
+    set inset [expr {0.17 + 0.35 + 0.145}]
+    dict set shapes $cell ring [list [expr {[lindex $strips 0 0] - $inset}] \
+        [expr {[tcl::mathfunc::min {*}$ys] - $margin}] \
+        [expr {[lindex $strips end 0] + $inset}] [expr {[tcl::mathfunc::max {*}$ys] + $margin}]]
 }
 
 # The xhigh_po generators come in fixed widths named like 2p85

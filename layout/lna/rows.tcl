@@ -49,7 +49,7 @@ proc lna::finger_of {info gx} {
 # Join the gate ends of fingers first to last on both sides with a poly bar,
 # and contact every finger end to it, so that each finger is fed from both
 # ends. At L = 0.15 um the generator contacts a finger at one end only.
-proc lna::gate_bus {info first last} {
+proc lna::gate_bus {info first last {rows 1}} {
     set strips [dict get $info strips]
     foreach side {top bottom} {
         set pads {}
@@ -84,16 +84,26 @@ proc lna::gate_bus {info first last} {
             }
         }
         set edge [expr {$side eq "top" ? [lindex $strips 0 2] + 0.06 : [lindex $strips 0 1] - 0.06}]
-        rect poly $xa [expr {$py1 - 0.08}] $xb [expr {$py2 + 0.08}]
+
+        # A second row of contacts lies 0.36 um further out, away from the
+        # strips, which keeps the mcon rows 0.19 um apart
+        set out [expr {$side eq "top" ? 0.36 : -0.36}]
+        set ys [list $py1]
+        if {$rows > 1} {lappend ys [expr {$py1 + $out}]}
+        set far [lindex $ys end]
+        rect poly $xa [expr {min($py1, $far) - 0.08}] $xb [expr {max($py2, $far + 0.17) + 0.08}]
 
         # Keep the li bar to the contact height, 0.17 um clear of the strips
-        rect li [expr {[lindex $cut 0] - 0.165}] $py1 [expr {[lindex $cut end] + 0.165}] $py2
+        rect li [expr {[lindex $cut 0] - 0.165}] [expr {min($py1, $far)}] \
+            [expr {[lindex $cut end] + 0.165}] [expr {max($py2, $far + 0.17)}]
         foreach x $xs {
             rect poly [expr {$x - 0.075}] $edge [expr {$x + 0.075}] $py1
         }
-        foreach x $cut {
-            rect pc [expr {$x - 0.085}] $py1 [expr {$x + 0.085}] $py2
-            rect viali [expr {$x - 0.085}] $py1 [expr {$x + 0.085}] $py2
+        foreach y $ys {
+            foreach x $cut {
+                rect pc [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+                rect viali [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+            }
         }
     }
 }

@@ -23,18 +23,18 @@ XM2 rfout gp vddv vddv sky130_fd_pr__pfet_01v8 w={m2_w} l={m2_l} nf={m2_nf}
 * Mirror diode MBp, drawn out through ibias
 XMBp ibias ibias vddv vddv sky130_fd_pr__pfet_01v8 w={mbp_w} l={mbp_l} nf={mbp_nf}
 
-* Input coupling C_in, six MIM units, bottom plate on rfin
+* Input coupling C_in, seven MIM units, bottom plate on rfin
 XCin1 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 XCin2 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 XCin3 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 XCin4 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 XCin5 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 XCin6 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
+XCin7 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 
-* Gate coupling C_p, three MIM units, bottom plate on gp
+* Gate coupling C_p, two MIM units, bottom plate on gp
 XCp1 gn gp sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 XCp2 gn gp sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
-XCp3 gn gp sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 
 * Feedback resistor R_f and bias resistor R_B
 XRf rfout gn vss sky130_fd_pr__res_xhigh_po w={rf_w} l={rf_l}

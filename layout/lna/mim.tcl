@@ -1,6 +1,7 @@
 # LNA MIM array over the supply rows
 
-# Three rows of three units, C_in in the lower two rows and C_p on top
+# Three rows of three units, C_in in the lower two rows and the left unit
+# of the top row, C_p in the other two
 proc lna::draw_mims {xleft ybottom} {
     variable band
     variable mims
@@ -23,9 +24,13 @@ proc lna::draw_mims {xleft ybottom} {
     set row_top [list [expr {$y0 + $by2}] [expr {$y0 + $pitch_y + $by2}] [expr {$y0 + 2 * $pitch_y + $by2}]]
     puts "lna: placed MIM array"
 
-    # Bottom plates, rfin in rows 0 and 1, gp in row 2
+    # Bottom plates, rfin in rows 0 and 1 and up into the left unit of row 2,
+    # gp in the rest of row 2
+    set split [expr {$x0 + $bx2}]
     rect m3 $xleft [lindex $row_bottom 0] $right [lindex $row_top 1]
-    rect m3 $xleft [lindex $row_bottom 2] $right [lindex $row_top 2]
+    rect m3 $xleft [lindex $row_bottom 2] $split [lindex $row_top 2]
+    rect m3 $xleft [lindex $row_top 1] $split [lindex $row_bottom 2]
+    rect m3 [expr {$split + 1.2}] [lindex $row_bottom 2] $right [lindex $row_top 2]
     dict set mims rfin [list [expr {$xleft + 0.5}] [lindex $row_top 0]]
 
     # C_p's plates down the right side and across to the M2 gate links

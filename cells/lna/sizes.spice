@@ -9,7 +9,7 @@
 .param mbp_w = 10 mbp_l = 0.15 mbp_nf = 4
 
 * Feedback resistor R_f and bias resistor R_B, res_xhigh_po
-.param rf_w = 2.85 rf_l = 0.70
+.param rf_w = 2.85 rf_l = 0.62
 .param rb_w = 0.35 rb_l = 14
 
 * MIM unit for C_in and C_p

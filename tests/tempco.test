@@ -105,7 +105,7 @@ proc simulated_resistance {name line temp corrected} {
     set deck [join [concat \
         [list "R_f tempco check"] \
         [benchdeck::header tt $temp 1.8] \
-        [list ".include $benchdeck::root/cells/lna/sizes.spice" \
+        [list ".param rf_w = 2.85 rf_l = 0.70" \
             $line \
             "Iprobe 0 rfout dc 1u" \
             ".control" "op" "let r_dc = v(rfout) / 1u" "print r_dc" ".endc" ".end"]] \n]

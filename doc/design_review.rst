@@ -110,3 +110,39 @@ CI. An open row names what is still missing.
        survive, and the block's own settle row with a second entry each.
      - opened-switch and skipped-state simulations at 27 points
      - open, no wake bench yet
+
+A second review of the plan found the cases below by reading it. Each row
+gives the case as it held for the plan, the fix taken, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Status
+   * - R1
+     - The kit's models carry no gate resistance and the capacitance-only
+       extraction adds none, so the NF row could pass with the gate-poly
+       noise of M1 and M2 left out.
+     - serious
+     - The block is signed off on Magic's RC extraction, whose gate poly and
+       contact resistors are noisy, so noise.nf_db includes them. Every
+       finger is contacted at both ends through poly bars with two contact
+       rows.
+     - ``tests/gate_extraction.test`` (extracted gate resistance of single
+       fingers against a hand calculation) and the noise bench on the RC
+       netlist in ``signoff run``
+     - covered
+   * - R2
+     - Nothing defines how the sequencer returns to off. A latched wake
+       pulse would keep the block on, and a wake treated as a level but
+       sent as a pulse would drop en during fast-charge.
+     - serious
+     - wake is a level held high for the whole on time, and wake low in any
+       state returns the sequencer to off at the next clock edge.
+     - both cases in the sequencer's Icarus bench
+     - open, no sequencer yet (listed in signoff/pending)

@@ -13,7 +13,7 @@ make test
 
 The first installs the Debian packages that the project uses, draws the layout (`make layout`, which writes build/gds/lna.gds) and signs the block off (`make signoff`). The second runs every tcltest file through tests/all.tcl.
 
-The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`. The project needs `signoff`, the sign-off tool of this workplace, which runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlist at every corner and over 40 mismatch samples, and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, and it is not a sign-off.
+The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`. The project needs `signoff`, the sign-off tool of this workplace, which runs the kit's DRC and LVS, extracts the layout with Magic's RC extraction (`parasitics = "rc"` in signoff/lna.toml), runs the benches on the extracted netlist at every corner and over 40 mismatch samples, and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, and it is not a sign-off.
 
 .ci/run is what CI runs. It installs the packages, checks that the tools are on PATH, runs `make layout`, `make test` and `signoff run signoff/lna.toml`, prints signoff/pending and the time of each step, and fails when the sign-off fails.
 
@@ -39,6 +39,8 @@ The design, its sizes and the reasons for them are in doc/lna_design.md. The ben
 | benches/lna/dc.sp | Operating point with en high, then with en low | dc.idd_ma, dc.ioff_ua |
 
 ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs the ac and noise benches as commands through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. The dc bench stays a plain deck, because no DC current flows in R_f or R_B.
+
+signoff/lna.toml adds one row of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget.
 
 While you design, `signoff sim signoff/lna.toml ac --schematic --corner tt` runs one bench on the schematic and prints what it measures.
 

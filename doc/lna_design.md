@@ -23,9 +23,9 @@ The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, whic
 | M1 | nfet_01v8 | 240 um in 96 fingers of 2.5 um, L 0.15 um |
 | M2 | pfet_01v8 | 230 um in 92 fingers of 2.5 um, L 0.15 um |
 | MBp | pfet_01v8 | 10 um in 4 fingers of 2.5 um, L 0.15 um (1:23 to M2) |
-| C_in | cap_mim_m3_1 | six units of 30 x 30 um, 10.8 pF |
-| C_p | cap_mim_m3_1 | three units of 30 x 30 um, 5.4 pF |
-| R_f | res_xhigh_po | w 2.85 um, l 0.70 um, 548 ohm at 27 C |
+| C_in | cap_mim_m3_1 | seven units of 30 x 30 um, 12.6 pF |
+| C_p | cap_mim_m3_1 | two units of 30 x 30 um, 3.6 pF |
+| R_f | res_xhigh_po | w 2.85 um, l 0.62 um, 491 ohm at 25 C, 558 ohm at -40 C and 429 ohm at 85 C with the body tempco |
 | R_B | res_xhigh_po | w 0.35 um, l 14 um, about 100 kohm |
 | MH | pfet_01v8 | 1000 um in 100 fingers, L 0.25 um |
 | C_dd | nfet_01v8 as MOS capacitor | 600 um in 120 fingers, L 4 um, about 20 pF |
@@ -37,7 +37,7 @@ The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, whic
 
 The first sizes were those of the plan (M1 120 um in 24 fingers, M2 240 um in 48, R_f about 500 ohm). On the schematic they met every row but NF, which reached 4.67 dB at ss_hot and 1.62 V. The hot corners are where NF is lost, because the channel noise grows with temperature and gm falls.
 
-The table lists the schematic runs that led to the present sizes. Each is `signoff sim signoff/lna.toml ac noise --schematic --corner ss_hot,tt_hot,ff_hot,ff_cold --at vdd=1.62 --samples 0`, and `signoff sim signoff/lna.toml dc --schematic --corner ff_hot,tt --samples 0` for the current, run on a copy of the project with the sizes file changed as shown and the noise bench as committed. S11 and gain were worst at ff_hot, and NF at ss_hot.
+The table lists the schematic runs that led to the first layout's sizes, with six C_in and three C_p units and the noise bench of that time, which had no R_f tempco. Each is `signoff sim signoff/lna.toml ac noise --schematic --corner ss_hot,tt_hot,ff_hot,ff_cold --at vdd=1.62 --samples 0`, and `signoff sim signoff/lna.toml dc --schematic --corner ff_hot,tt --samples 0` for the current, run on a copy of the project with the sizes file changed as shown and the noise bench as committed. S11 and gain were worst at ff_hot, and NF at ss_hot.
 
 | Change from the plan's sizes | R_f (ohm) | S11 (dB) | Gain (dB) | NF (dB) | idd ff_hot (mA) | idd tt (mA) |
 |---|---|---|---|---|---|---|
@@ -59,9 +59,9 @@ The table lists the schematic runs that led to the present sizes. Each is `signo
 
 A larger R_f buys gain and lowers its own noise, but the input resistance of the shunt-feedback inverter rises with it, and S11 at ff_hot passes -10 dB near 600 ohm. A wider M1 gives more gm at the same current. A longer M1 lost NF, because f_T fell faster than the flicker noise did. M2 was cut from 48 to 46 fingers to bring the typical current back to the 2.6 mA that the plan budgets for the mismatch reserve, at a cost of 0.07 dB of NF, and this also widened the margin of the current row at ff_hot from 0.08 to 0.21 mA. These sizes went into the first layout. The fingers were later halved to 2.5 um, as the next two sections explain.
 
-## After extraction
+## Capacitance-only extraction
 
-The first layout drew M1 and M2 in 5 um fingers side by side, with the C_dd rows strapped on metal2 under the MIM array. It lost 1.3 dB of S11 at ff_hot and 1.62 V against the schematic. The bottom plates of C_in are on rfin, and rfin carried 439 fF to vss, vddv and vdd in its extracted netlist. At ff_hot the input impedance moved from 75.7 - j27.3 ohm on the schematic to 66.9 - j37.4 ohm after extraction. R_f was lowered to bring the real part down. The runs below are `signoff sim` on the extracted layout at the same corners as above, each after `make layout` on a copy of the project with R_f's length changed.
+The sections up to "RC extraction" describe the first two layouts, which were judged on the capacitance-only netlist that `signoff` extracts by default. The first layout drew M1 and M2 in 5 um fingers side by side, with the C_dd rows strapped on metal2 under the MIM array. It lost 1.3 dB of S11 at ff_hot and 1.62 V against the schematic. The bottom plates of C_in are on rfin, and rfin carried 439 fF to vss, vddv and vdd in its extracted netlist. At ff_hot the input impedance moved from 75.7 - j27.3 ohm on the schematic to 66.9 - j37.4 ohm after extraction. R_f was lowered to bring the real part down. The runs below are `signoff sim` on the extracted layout at the same corners as above, each after `make layout` on a copy of the project with R_f's length changed.
 
 | R_f l (um) | R_f (ohm) | S11 (dB) | Gain (dB) | NF (dB) |
 |---|---|---|---|---|
@@ -80,53 +80,120 @@ The second layout, which is the one in layout/lna/, uses fingers of 2.5 um (see 
 | 0.70 (taken) | 548 | -11.06 | 17.35 | 4.38 |
 | 0.74 | 577 | -10.60 | 17.58 | 4.32 |
 
-With l = 0.70 um the extracted block has 1.06 dB of margin in S11 and 0.12 dB in NF. At ss_hot and 1.62 V the output noise on the schematic comes 43% from the source, 30% from M1's channel noise and 4% from its flicker noise, 12% from M2 and 10% from R_f, so M1 is where the next NF must come from.
+With l = 0.70 um that netlist had 1.06 dB of margin in S11 and 0.12 dB in NF. At ss_hot and 1.62 V the output noise on the schematic comes 43% from the source, 30% from M1's channel noise and 4% from its flicker noise, 12% from M2 and 10% from R_f, so M1 is where the next NF must come from.
+
+## RC extraction
+
+The block is signed off on Magic's RC extraction (`parasitics = "rc"` on the cell in signoff/lna.toml), as the specification's flow requires. On the second layout the RC netlist missed S11 and NF at every corner: at tt and 1.8 V the vdd net dropped by up to 83 mV inside the block, the vddv pieces spread over 67 mV and the vss pieces rose by 32 mV, and NF rose from 3.39 to 5.23 dB. Its wire resistors gave 25.1% of the output noise power at tt and 1.8 V, because the supplies ran in single 0.5 um metal2 tracks and the gates were fed through single vias.
+
+### Layout
+
+The present layout is built for the RC netlist. From bottom to top it holds these parts.
+
+| Part | Contents |
+|---|---|
+| Lower channel | Metal2 tracks of the bias and logic nets |
+| Ground bus | 2.5 um of metal1, metal2 and metal3 under the whole M1 row, with via arrays. The vss pin is labelled along its lower edge |
+| M1 row | 96 fingers and two dummies in a p-tap ring of its own with metal1 on all four sides. A metal2 riser runs from every clear source strip into the ground bus |
+| M2 row | Two halves of 46 fingers about the mirror diode MBp, in an n-tap ring on vddv. The M1 and M2 drains are joined by metal2 straps every 2.4 um where the gate stacks leave room |
+| Switched-supply bus | 2.5 um of metal2 and metal3 over the M2 row, fed by a riser from every clear M2 source strip |
+| Upper channel | Metal2 tracks of the bias and logic nets |
+| Header and decoupling | MH at the bottom of the stack, its drains on metal2 and then metal3 risers straight down into the switched-supply bus, and the six C_dd rows above it |
+| MIM array | C_in and C_p over the header and decoupling rows. The rfin pin is labelled on the C_in bottom plate |
+| Rails | vss and vddv rails down the left edge from the C_dd rows to their buses, on metal3 only where they cross the channel |
+
+The gates are fed for low resistance. A poly bar runs along both ends of the M1 and M2 fingers with two rows of contacts, so every finger is contacted at both ends, which the kit's generator does not do at L = 0.15 um. A metal1 bar covers each poly bar, and a metal3 bar over it is stacked down every 6 um. Five metal4 feeds take gn from the C_in and C_p top plates to the M1 bars, and C_p's bottom plates reach M2's bars through a 6 um metal2 and metal3 feed down the right edge. The rfout pin is labelled on the output run beside R_f.
+
+### Noise of the wire resistors
+
+The noise bench prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. signoff/lna.toml holds it under 5% at tt as the block's own row. Both columns below are from the noise bench at tt and 1.8 V through benches/lna/run.tcl: the second layout at 948b33c with `parasitics = "rc"` added, and the CI run on a clean clone of main at 8e0d717 (build/signoff/lna/spec/noise/tt/wire_share.txt).
+
+| Net | Second layout (%) | Present layout (%) |
+|---|---|---|
+| vss | 10.74 | 0.99 |
+| gn | 5.90 | 2.15 |
+| vddv | 3.39 | 0.66 |
+| gp | 2.75 | 0.63 |
+| rfout | 0.88 | 0.28 |
+| vdd | 0.79 | 0.06 |
+| rfin | 0.60 | 0.02 |
+| Total | 25.06 | 4.79 |
+
+Most of what is left comes from the device terminals. Magic extracts each finger's gate poly, source and drain contacts as resistors, and puts the gate terminal at the centre of the finger (see the section on gate resistance), so M1's gate poly alone gives about 1.6% and M1's source contacts about 0.7%.
+
+The steps below were measured while the layout was reworked, each with the plain noise deck and `print all` on a `signoff extract` netlist at tt and 1.8 V, summed over the Rw resistors. At 27 C the tempco changes R_f by 0.5%, so these runs left it out.
+
+| Step | Wire share (%) | NF at tt, 1.8 V (dB) |
+|---|---|---|
+| Second layout | 25.1 | 5.23 |
+| Ground and switched-supply buses with risers, header under the band, rails | 11.8 | 3.99 |
+| Poly bars at both finger ends, one contact row | 9.9 | 3.91 |
+| Metal1 on all ring sides, rfout pin at the output run | 6.6 | 3.73 |
+| Metal3 bar over M2's gate bar, wider gp feed | 5.9 | 3.72 |
+| Metal3 bars over M1's gate bars, five gn feeds, ring metal to the corners | 5.1 | 3.69 |
+| Two contact rows on the poly bars | 4.7 | 3.68 |
+
+Halving the fingers again to 1.25 um would cut the extracted gate resistance by about three. It was not taken, because on the schematic it raised NF at ss_hot and 1.62 V from 4.37 to 4.51 dB (`signoff sim signoff/lna.toml ac noise --schematic --corner ff_hot,ss_hot,ff_cold --at vdd=1.62 --samples 0` with the finger counts doubled), as the narrow-width behaviour of the model outweighs the gain.
+
+### Input match after RC extraction
+
+With the tempco, S11 is worst at ff_cold, where R_f is 1.17 times its 25 C value and the Miller capacitance is largest. With R_f at l = 0.70 um the input impedance there at 915 MHz was 70.5 - j38.9 ohm, of which C_in's series reactance is about -j16. So both a smaller R_f and a larger C_in help. Moving one MIM unit from C_p to C_in raised S11 at ff_cold and 1.62 V from -9.12 to -9.35 dB and left NF at ss_hot at 4.80 dB, where a second moved unit cost 0.07 dB of NF on the schematic. The runs below are `signoff sim -j 2 signoff/lna.toml ac noise --corner ff_cold,ss_hot,ff_hot,tt --at vdd=1.62 --samples 0` on the RC netlist with seven C_in units, each on a copy with R_f's length changed.
+
+| R_f l (um) | S11 ff_cold (dB) | Gain ff_hot (dB) | NF ss_hot (dB) | NF tt (dB) |
+|---|---|---|---|---|
+| 0.70 | -9.35 | 16.71 | 4.80 | 3.88 |
+| 0.66 | -9.77 | 16.47 | 4.87 | 3.93 |
+| 0.64 | -9.99 | 16.34 | 4.90 | 3.96 |
+| 0.63 | -10.11 | 16.27 | 4.92 | |
+| 0.62 (taken) | -10.23 | 16.20 | 4.94 | |
+
+R_f at l = 0.62 um meets S11 at every corner with 0.23 dB to spare and costs 0.14 dB of NF at ss_hot, where NF misses in any case. About 250 fF of rfin's capacitance goes to vss, vddv and vdd, mostly from the C_dd gate poly under the C_in bottom plates. Narrower metal1 straps in the decoupling rows and the header did not lower it.
 
 ## Results
 
-The worst values below are from `signoff run signoff/lna.toml` on the extracted second layout with the sizes above (build/signoff/lna/spec/table.md). Every binding row that has a bench is met on the extracted netlist. The wake row has no bench yet. The NF row is met only because the models leave out gate resistance, as the section on gate resistance below shows.
+The worst values below are from the CI run on a clean clone of main at 8e0d717 (`signoff run signoff/lna.toml`, RC extraction, build/signoff/lna/spec/table.md). The NF row is missed at the hot corners and is listed in signoff/pending. The wake row has no bench yet.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| s11 | at most -10 dB | -11.06 dB | ff_hot, 1.62 V |
-| gain | at least 15 dB | 17.35 dB | ff_hot, 1.62 V |
-| nf | at most 4.5 dB | 4.38 dB | ss_hot, 1.62 V |
-| idd | at most 3.5 mA | 3.27 mA | ff_hot |
+| s11 | at most -10 dB | -10.23 dB | ff_cold, 1.62 V |
+| gain | at least 15 dB | 16.20 dB | ff_hot, 1.62 V |
+| nf | at most 4.5 dB | 4.94 dB, missed | ss_hot, 1.62 V |
+| idd | at most 3.5 mA | 3.20 mA | ff_hot |
 | ioff | at most 5 uA | 0.00079 uA | ff_hot, 1.98 V |
-| idd_mc | at most 3.5 mA | 2.50 mA | tt_cold, sample 26 |
-| gain_mc | at least 15 dB | 18.11 dB | tt_cold, sample 20 |
-| nf_mc | at most 4.5 dB | 2.79 dB | tt_cold, sample 40 |
-| area (stretch) | at most 15000 um2 | 12556 um2 | |
-| nf_stretch (stretch) | at most 3.5 dB | 4.38 dB | ss_hot, 1.62 V |
+| idd_mc | at most 3.5 mA | 2.45 mA | tt_cold, sample 9 |
+| gain_mc | at least 15 dB | 18.20 dB | tt_cold, sample 36 |
+| nf_mc | at most 4.5 dB | 3.02 dB | tt_cold, sample 12 |
+| wire_share (the block's own) | at most 0.05 | 0.0479 | tt |
+| area (stretch) | at most 15000 um2 | 14660 um2 | |
+| nf_stretch (stretch) | at most 3.5 dB | 4.94 dB, missed | ss_hot, 1.62 V |
 
-`signoff run` draws the 40 mismatch samples at tt_cold. The same samples at tt and 27 C, from `signoff sim signoff/lna.toml dc ac noise --corner tt --samples 40` on the extracted layout, gave a supply current of 2.51 to 2.79 mA (sigma 2.3%), a gain of 18.06 to 18.53 dB and an NF of 3.32 to 3.49 dB.
+NF is over 4.5 dB at six of the 27 points: 4.94, 4.74 and 4.57 dB at ss_hot (1.62, 1.8 and 1.98 V), 4.78 and 4.56 dB at tt_hot (1.62 and 1.8 V) and 4.65 dB at ff_hot and 1.62 V. At tt and 1.8 V it is 3.78 dB, with S11 -13.17 dB, gain 17.70 dB and 2.61 mA. The hot corners lose NF to the channel noise and to the lower R_f that the tempco gives. The current at the hot corners is set by the uncorrected mirror, and the trade of NF against current over the corners is left to the sizing step, with the current held inside the idd row.
 
 ## Bias current
 
-The mirror is not corrected yet. MBp's drain sits at V_SG while M2's sits at vddv - V_GS1, so with L = 0.15 um the ratio moves with the corner, and the supply current at 1.8 V ranges from 2.16 mA (ss_cold) to 3.27 mA (ff_hot) on the extracted layout, against 2.4 mA for an exact 1:23 ratio plus the 0.1 mA reference. A replica leg or cascode that holds the ratio within 5% is still to be designed, and signoff/pending lists it.
+The mirror is not corrected yet. MBp's drain sits at V_SG while M2's sits at vddv - V_GS1, so with L = 0.15 um the ratio moves with the corner, and the supply current at 1.8 V ranges from 2.16 mA (ss_cold) to 3.20 mA (ff_hot) on the RC netlist, against 2.4 mA for an exact 1:23 ratio plus the 0.1 mA reference. A replica leg or cascode that holds the ratio within 5% is still to be designed, and signoff/pending lists it. MBp sits at the centre of the M2 row on the same switched-supply bus as M2's sources. In the dc bench's deck of the CI run at tt and 1.8 V, rerun with `print all` after the enabled operating point, the vddv pieces spread over 7.6 mV, the vdd net drops by at most 3.2 mV and the vss pieces rise by at most 2.3 mV, against 67, 83 and 32 mV on the second layout.
 
-## Noise of the feedback resistor
+## Feedback resistor
 
-The kit's res_xhigh_po model has a voltage-dependent body resistance. ngspice 45 turns such a resistor into a behavioural source that carries no noise and no tempco, so only the two heads of R_f (about 90 ohm of its 548 ohm) are noisy in simulation. tests/nf.test measures this: the kit's R_f alone gives 0.16 of 4kTR at 27 C and 0.15 at 85 C.
+The kit's res_xhigh_po model has a voltage-dependent body resistance. ngspice 45 turns such a resistor into a behavioural source that carries no noise and none of the body's temperature coefficient (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C). Only the two heads of R_f (about 90 ohm of it) are noisy and follow temperature in simulation. tests/nf.test measures this: the kit's R_f alone gives 0.16 of 4kTR at 27 C.
 
-The noise bench therefore adds the missing Norton current of R_f's body across R_f. A shorted copy of R_f, with the model's sheet resistance and widths, a noisy body and noiseless heads, gives that current, and a unity CCCS places it between rfout and gn. With it, R_f gives 1.000 of 4kTR at both temperatures in tests/nf.test. R_f's body is then 8% of the output noise at tt and 1.8 V on the extracted layout (`signoff run signoff/lna.toml`, noise bench at tt). R_B has the same gap, but its noise reaches the input only through C_p and R_B's 100 kohm, so it is left out. The simulated R_f has no body tempco, as said above, while the real resistor is about 14% lower at 85 C than at 27 C. The gain and S11 at the hot corners carry that error.
+signoff runs the ac and noise benches through benches/lna/run.tcl, which applies the body's tempco. It copies the netlist into the run folder with the length of every res_xhigh_po body (l - 0.0592 um) scaled by k = 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's temperature, with tc1 = -2.47e-3 for the 2000 ohm sheet of the typical resistor corner. This gives k = 1.172 at -40 C and 0.862 at 85 C, for R_f and R_B alike. tests/tempco.test holds R_f through this rewrite to the resistance computed from the model's head and body formulas within 1% at -40 and 85 C (624.69 and 478.21 ohm for l = 0.70 um, equal to the hand value in every printed digit), and shows that the kit's R_f without it is 12.6% low at -40 C.
+
+The noise bench adds the missing Norton current of R_f's body across R_f. A shorted copy of R_f, with the model's sheet resistance and widths, a noisy body with the body's tempco and noiseless heads, gives that current, and a unity CCCS places it between rfout and gn. With it, R_f gives 1.000 of 4kTR at -40, 27 and 85 C in tests/nf.test. R_B has the same gap, but its noise reaches the input only through C_p and R_B's 100 kohm, so it is left out.
+
+The rewrite leaves three smaller effects. tc1 follows the sheet resistance, so a corner with res = "high" or "low" would need its own value, and no locked corner sets res. The body's mismatch sigma scales with 1/sqrt(w l), so it moves by about 8% at the cold and hot corners. The resistor's parasitic capacitance and voltage coefficient see the scaled length.
 
 ## Gate resistance
 
-The kit's BSIM4 cards set rgatemod = 0, so M1 and M2 carry no gate resistance and no gate-resistance noise in simulation. `signoff` extracts with parasitics "c", which gives wiring capacitance and no wire or poly resistance, so the extracted netlist adds none either. The block's NF is therefore optimistic by the noise of the gate resistance.
+The kit's BSIM4 cards set rgatemod = 0, so M1 and M2 carry no gate resistance of their own. The RC extraction adds it, and its wire resistors are noisy, so noise.nf_db includes the gate resistance. tests/gate_extraction.test shows how. It draws single nfet fingers of L = 0.15 um with the kit's generator, extracts them through `signoff extract` with `parasitics = "rc"`, and compares the resistance from the gate pin to the device's gate with a hand calculation (48.2 ohm per square of poly, 152 ohm per poly contact).
 
-At L = 0.15 um the kit's generator contacts each finger's gate at one end only, alternating between top and bottom. With the poly sheet of 48.2 ohm per square a finger has R_sh W / 3 L of distributed resistance, and its poly contact adds 152 ohm. The first layout's 5 um fingers gave 687 ohm each, about 14 ohm for M1's 48 and 15 ohm for M2's 46. The 2.5 um fingers give 420 ohm each, about 4.4 ohm for M1's 96 and 4.6 ohm for M2's 92. The distributed part scales with the square of the finger width at the same total width, which is why the fingers were made narrower.
+| Finger | Extracted (ohm) | Hand (ohm) |
+|---|---|---|
+| W 2.5 um, contact at one end | 622.4 | 466.8 |
+| W 2.5 um, contacts at both ends | 312.0 | 166.5 |
+| W 5 um, contact at one end | 1024.1 | 734.6 |
 
-Schematic runs with an ideal resistor in series with each of M1's and M2's gates (`signoff sim signoff/lna.toml noise --schematic --corner ss_hot,tt --at vdd=1.62` on a copy of the netlist) gave these NF values.
-
-| Fingers | Gate resistance of M1 and M2 (ohm) | NF ss_hot, 1.62 V (dB) | NF tt, 1.62 V (dB) |
-|---|---|---|---|
-| 5 um, R_f l 0.63 um | 0 | 4.28 | 3.50 |
-| 5 um, R_f l 0.63 um | 11 | 4.61 | 3.83 |
-| 2.5 um, R_f l 0.70 um | 0 | 4.23 | 3.48 |
-| 2.5 um, R_f l 0.70 um | 4.5 | 4.36 | 3.61 |
-
-With 4.5 ohm the NF of the taken sizes rises by 0.14 dB, which would put the extracted 4.38 dB at ss_hot and 1.62 V at about 4.52 dB, just over the 4.5 dB row. signoff/pending lists this.
+Magic places the gate terminal at the centre of the finger and counts the poly over the channel as a wire from the channel edge, so it gives R_sh W/2L where a finger contacted at one end has R_sh W/3L, and R_sh W/4L where one contacted at both ends has R_sh W/12L. The gate-resistance noise in the RC NF is therefore pessimistic. The layout contacts every finger at both ends through the poly bars, which halves the extracted gate resistance of the kit generator's alternating contacts.
 
 ## Noise figure
 

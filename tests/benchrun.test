@@ -50,7 +50,7 @@ proc without_line {text old {new ""}} {
     return [join [lreplace $lines $index $index $new] \n]
 }
 
-puts "benchrun.test: wire share on noise terms written by hand"
+puts "benchrun.test: wire share on noise terms written into the test"
 
 test wire-share-hand {three wire resistors give (1 + 4 + 0.25) / 25 of the output noise} -body {
     set folder [file join $runs hand]

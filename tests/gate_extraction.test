@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here network.tcl]
-source [file join $here shapes.tcl]
+source [file join $root layout lna base.tcl]
 
 # signoff takes its paths from the project root
 cd $root
@@ -68,7 +68,7 @@ proc extracted_gate {cell} {
 # Drawn channel and the poly from each gate contact to the channel
 proc finger_geometry {cell} {
     global drawn
-    set found [shapes::read [file join $drawn $cell.mag] {nmos poly polycont}]
+    set found [lna::read_rects [file join $drawn $cell.mag]]
     foreach layer {nmos poly polycont} {
         if {![dict exists $found $layer]} {
             error "$cell.mag has no $layer"

@@ -24,23 +24,7 @@ proc lna::device {cell kind settings} {
 proc lna::parse {cell} {
     variable magdir
     variable shapes
-    set handle [open [file join $magdir $cell.mag] r]
-    set text [read $handle]
-    close $handle
-    set unit 0.005
-    set layer ""
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> a b]} {
-            set unit [expr {0.01 * $a / $b}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        } elseif {[regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
-            set r [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
-                       [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
-            dict lappend found $layer $r
-        }
-    }
+    set found [read_rects [file join $magdir $cell.mag]]
 
     # Source and drain strips, left to right
     set strips {}

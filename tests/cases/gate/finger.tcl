@@ -5,7 +5,6 @@ set gate_root [file dirname [file dirname [file dirname $gate_here]]]
 foreach part {base devices} {
     source [file join $gate_root layout lna $part.tcl]
 }
-source [file join $gate_root tests shapes.tcl]
 
 set gate_out [file join $gate_root build tests gate]
 file mkdir $gate_out
@@ -47,7 +46,7 @@ foreach {cell width top bottom} $gate_cases {
     save $cell
 
     # Find the gate contacts and the source and drain strips
-    set found [shapes::read $cell.mag {polycont ndiffc psubdiffcont}]
+    set found [lna::read_rects $cell.mag]
     set contacts [lsort -real -index 1 -decreasing [dict get $found polycont]]
     set strips [lsort -real -index 0 [dict get $found ndiffc]]
     set ring [lna::bounds [dict get $found psubdiffcont]]

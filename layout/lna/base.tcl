@@ -112,12 +112,6 @@ proc lna::via_row {kind x y width} {
     rect $cut [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
 }
 
-# Stack vias from metal1 up to the given metal
-proc lna::stack {x y top} {
-    for {set k 1} {$k < $top} {incr k} {
-        via $k $x $y
-    }
-}
 
 # Label a net, as a port if asked
 proc lna::label_net {name layer x y {port 0}} {

@@ -310,9 +310,7 @@ proc lna::draw_m2 {xleft yc} {
     dict set band m2_source $upper
     dict set band m2_links $links
     dict set band m2_stacks $stacks
-    lassign [lindex $top 0] x1 y1 x2 y2
-    lassign [lindex $top 1] x3 y3 x4 y4
-    dict set band m2_jumper [list [expr {$x2 - 0.7}] [expr {$x3 + 0.7}]]
+    dict set band m2_jumper [list [expr {[lindex $jumper 0] + 0.5}] [expr {[lindex $jumper 1] - 0.5}]]
     return $right
 }
 

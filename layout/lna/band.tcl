@@ -113,11 +113,19 @@ proc lna::draw_m1 {xleft yc} {
     return $info
 }
 
+# Keep the supply buses 0.2 um clear of the rings they run along
+namespace eval lna {
+    variable bus_gap 0.2
+    variable bus_height 2.5
+}
+
 # Ground bus under the M1 row, fed by a riser from every clear source strip
 proc lna::draw_vss_bus {m1 x1 x2} {
     variable band
-    set ytop [expr {[ring_edge $m1 bottom] - 0.2}]
-    set ybottom [expr {$ytop - 2.5}]
+    variable bus_gap
+    variable bus_height
+    set ytop [expr {[ring_edge $m1 bottom] - $bus_gap}]
+    set ybottom [expr {$ytop - $bus_height}]
     bus $x1 $ybottom $x2 $ytop {m1 m2 m3}
     lassign [dict get $band gn_end] xend
     set keep [list {*}[dict get $band m1_stacks] [list [expr {$xend - 0.8}] [ring_edge $m1 right]]]
@@ -317,8 +325,10 @@ proc lna::draw_m2 {xleft yc} {
 # Switched supply bus over the M2 row, fed by a riser from every clear source strip
 proc lna::draw_vddv_bus {m2 x1} {
     variable band
-    set ybottom [expr {[ring_edge $m2 top] + 0.2}]
-    set ytop [expr {$ybottom + 2.5}]
+    variable bus_gap
+    variable bus_height
+    set ybottom [expr {[ring_edge $m2 top] + $bus_gap}]
+    set ytop [expr {$ybottom + $bus_height}]
     set links [dict get $band m2_links]
     set x2 [expr {[lindex $links end] - 0.9}]
     bus $x1 $ybottom $x2 $ytop {m2 m3}
@@ -407,7 +417,10 @@ proc lna::band_reach {} {
         lassign [shape $cell ring] x1 y1 x2 y2
         lappend ys $y1 $y2
     }
-    lappend ys [expr {[lindex [shape lna_m1 ring] 1] - 2.7}] [expr {[lindex $ys 3] + 2.7}]
+    variable bus_gap
+    variable bus_height
+    set reach [expr {$bus_gap + $bus_height}]
+    lappend ys [expr {[lindex [shape lna_m1 ring] 1] - $reach}] [expr {[lindex $ys 3] + $reach}]
     foreach cell {lna_sfcp lna_sfcn lna_pd lna_invn lna_invp} {
         lassign [shape $cell ring] x1 y1 x2 y2
         lappend ys [expr {$y1 + $pitch / 2.0}] [expr {$y2 + $pitch / 2.0}]

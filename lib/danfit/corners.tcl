@@ -1,0 +1,2 @@
+# Extraction over corners
+namespace eval ::danfit::corners {}

@@ -1,0 +1,12 @@
+# danfit package
+
+namespace eval ::danfit {
+    variable library [file dirname [file normalize [info script]]]
+}
+
+foreach stage {complex kit session bias grid sparam fit report extract corners} {
+    source [file join $::danfit::library $stage.tcl]
+}
+unset stage
+
+package provide danfit 0.1

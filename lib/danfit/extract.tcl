@@ -1,0 +1,299 @@
+# Noise-parameter extraction
+
+namespace eval ::danfit::extract {
+    variable defaults {
+        device nfet_01v8 w {} l 0.15 nf 1 id {} vds 0.9 freq 915e6
+        corner tt temp 27 rg auto out {} check {} quiet 0
+    }
+
+
+    # Reference impedance of Gamma and eq. (2.1)
+    variable z0 50.0
+}
+
+# Print a progress line
+proc ::danfit::extract::say {settings message} {
+    if {![dict get $settings quiet]} {
+        puts stderr "danfit: $message"
+        flush stderr
+    }
+}
+
+# A number with an optional SPICE scale suffix (2m, 915meg, 1e-3)
+proc ::danfit::extract::number {text name} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set lower [string tolower [string trim $text]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $lower -> mantissa suffix]} {
+        error "$name \"$text\" is not a number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales $suffix]}]
+    }
+    return $value
+}
+
+# Check and complete the settings of one extraction
+proc ::danfit::extract::settings {options} {
+    variable defaults
+    set settings $defaults
+    foreach {key value} $options {
+        if {![dict exists $defaults $key]} {
+            error "unknown setting \"$key\""
+        }
+        dict set settings $key $value
+    }
+    dict with settings {}
+
+    ::danfit::kit::device $device subckt
+    ::danfit::kit::checkCorner $corner
+    foreach key {w id} {
+        if {[dict get $settings $key] eq ""} {
+            error "-$key is required"
+        }
+    }
+    foreach key {w l nf id vds freq temp} {
+        dict set settings $key [number [dict get $settings $key] -$key]
+    }
+    dict with settings {}
+    if {$nf < 1 || $nf != int($nf)} {
+        error "-nf $nf is not a whole number of fingers"
+    }
+    dict set settings nf [expr {int($nf)}]
+    foreach key {w l id freq} {
+        if {[dict get $settings $key] <= 0} {
+            error "-$key must be positive"
+        }
+    }
+    if {$vds <= 0 || $vds > $::danfit::kit::vgsMax} {
+        error "-vds $vds is outside 0 to $::danfit::kit::vgsMax V (give its magnitude for a pfet)"
+    }
+    if {$temp < -55 || $temp > 150} {
+        error "-temp $temp is outside -55 to 150 C"
+    }
+    ::danfit::kit::checkSize $device $w $l
+    dict set settings sign [::danfit::kit::device $device sign]
+    dict set settings instance \
+        m.xdut_intrinsic.[::danfit::kit::device $device inner]
+    dict set settings gateResistance [gateResistance $settings]
+    if {$out eq ""} {
+        dict set settings out [file join build danfit \
+            [format "%s_%s_%gC" $device $corner $temp]]
+    }
+    if {$check ne ""} {
+        dict set settings checkPoints [readCheck $check]
+    } else {
+        dict set settings checkPoints {}
+    }
+    return $settings
+}
+
+# Gate resistance of the drawn fingers: sheet times W_f over L, a third
+# of it for a finger contacted at one end, over the finger count
+proc ::danfit::extract::gateResistance {settings} {
+    dict with settings {}
+    if {$rg eq "auto"} {
+        set finger [expr {$w / $nf}]
+        return [expr {[::danfit::kit::polySheet] * $finger / $l / 3.0 / $nf}]
+    }
+    set value [number $rg -rg]
+    if {$value < 0} {
+        error "-rg must be auto, 0 or a resistance"
+    }
+    return $value
+}
+
+# Source impedances of a check file: lines of "name R X" in ohms
+proc ::danfit::extract::readCheck {path} {
+    variable z0
+    if {![file isfile $path]} {
+        error "no check file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set points {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]
+            || ![string is double -strict [lindex $line 2]]} {
+            error "garbled line $lineNumber of $path: \"$line\""
+        }
+        lassign $line name resistance reactance
+        if {$resistance <= 0} {
+            error "line $lineNumber of $path: R must be positive"
+        }
+        set admittance [::danfit::complex::inverse [list $resistance $reactance]]
+        lappend points [dict create name $name z [list $resistance $reactance] \
+            y $admittance gamma [::danfit::complex::gamma $admittance [expr {1 / $z0}]]]
+    }
+    if {![llength $points]} {
+        error "no source impedance in $path"
+    }
+    return $points
+}
+
+# Variants of the gate: intrinsic, and with the drawn gate resistance
+proc ::danfit::extract::variants {settings} {
+    set variants [list intrinsic 0]
+    set resistance [dict get $settings gateResistance]
+    if {$resistance > 0} {
+        lappend variants drawn $resistance
+    }
+    return $variants
+}
+
+# Netlist of the extraction deck: one noise copy of the device for each
+# variant of the gate and one .sp copy, all on the same gate and drain bias.
+# The couplers are sized for 0.1 milliohm at the analysis frequency, not
+# 1 F, because a 1 F capacitor next to a source of a few kilohms leaves
+# ngspice's noise solve ill-conditioned (7e-4 dB of fit residual at M1).
+proc ::danfit::extract::netlist {settings} {
+    dict with settings {}
+    set coupler [format %.6g [expr {1 / (2 * acos(-1) * $freq * 1e-4)}]]
+    set subckt [::danfit::kit::device $device subckt]
+    set size [format "w=%.6g l=%.6g nf=%d" $w $l $nf]
+    set drain [format %.6g [expr {$sign * $vds}]]
+    lappend lines \
+        [format "danfit extraction: %s W %g um L %g um nf %d, I_D %g A, %s, %g C" \
+            $device $w $l $nf $id $corner $temp] \
+        ".lib \"[::danfit::kit::library]\" $corner" \
+        ".temp $temp" \
+        "" \
+        "* Gate bias, and the drain bias of the copy that the bias solve reads" \
+        "Vg gbias 0 0" \
+        "Vd dbias 0 $drain"
+    foreach {variant resistance} [variants $settings] {
+        set s _$variant
+        set supply [expr {$variant eq "intrinsic" ? "dbias" : "dbias$s"}]
+        lappend lines "" "* Noise copy, $variant gate, fed through 1 H chokes"
+        if {$variant ne "intrinsic"} {
+            lappend lines "Vd$s dbias$s 0 $drain"
+        }
+        lappend lines \
+            "Lg$s gbias g$s 1" \
+            "Ld$s $supply d$s 1" \
+            "Xdut$s d$s g$s 0 0 $subckt $size"
+        if {$variant eq "intrinsic"} {
+            lappend lines "Cin$s in$s g$s $coupler"
+        } else {
+            lappend lines "Rg$s gx$s g$s [format %.12g $resistance]" "Cin$s in$s gx$s $coupler"
+        }
+        lappend lines \
+            "Cout$s d$s out$s $coupler" \
+            "Rl$s out$s 0 50 noisy=0" \
+            "Is$s 0 in$s dc 0 ac 1" \
+            [format "Rs$s in$s 0 50 dtemp=%.6g" [expr {16.85 - $temp}]] \
+            "Cs$s in$s 0 1e-30" \
+            "Ls$s in$s 0 1e12"
+    }
+
+    # One copy between two 50 ohm ports for .sp, with the gate that danfit reports
+    set resistance [dict get $settings gateResistance]
+    lappend lines "" "* Copy between two 50 ohm ports for .sp" \
+        "Vdsp dspbias 0 $drain" \
+        "Lgsp gbias gsp 1" \
+        "Ldsp dspbias dsp 1" \
+        "Xsp dsp gsp 0 0 $subckt $size"
+    if {$resistance > 0} {
+        lappend lines "Rgsp gspx gsp [format %.12g $resistance]" "Cp1 p1 gspx $coupler"
+    } else {
+        lappend lines "Cp1 p1 gsp $coupler"
+    }
+    lappend lines \
+        "Cp2 p2 dsp $coupler" \
+        "Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50" \
+        "Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50"
+    return [join $lines \n]
+}
+
+# The whole deck: netlist, then one .control block for every stage
+proc ::danfit::extract::deck {settings} {
+    set lines [list [netlist $settings] "" ".control" \
+        "set num_threads=1" \
+        "set numdgt=12" \
+        "" \
+        [::danfit::bias::control $settings]]
+    set admittances [lmap point [dict get $settings checkPoints] {dict get $point y}]
+    foreach {variant resistance} [variants $settings] {
+        lappend lines "" "* Grid of the $variant gate, R_g [format %.4g $resistance] ohm" \
+            [::danfit::grid::control $settings $variant]
+        if {[llength $admittances]} {
+            lappend lines "" "* Direct runs at the check impedances" \
+                [::danfit::grid::direct $settings $variant $admittances]
+        }
+    }
+    lappend lines "" "* S-parameters" [::danfit::sparam::control $settings sp] \
+        "" "echo \"danfit_done = 1\"" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Run one extraction and return its result
+proc ::danfit::extract::run {options} {
+    set settings [settings $options]
+    set out [dict get $settings out]
+    set partial $out.partial
+    file delete -force $partial
+    file mkdir $partial
+
+    say $settings "[dict get $settings device] at [dict get $settings corner], [dict get $settings temp] C: running ngspice in $partial"
+    set log [::danfit::session::run $partial [deck $settings]]
+    set values [::danfit::session::values $log]
+
+    say $settings "reading the bias point"
+    set result [dict create settings $settings]
+    dict set result bias [::danfit::bias::read $values $settings]
+
+    foreach {variant resistance} [variants $settings] {
+        say $settings "reading the grid and fitting ($variant gate, R_g [format %.3g $resistance] ohm)"
+        set grid [::danfit::grid::read $values $variant]
+        set fine [dict get $grid fine]
+        set reference [::danfit::fit::reference $fine]
+        set linear [::danfit::fit::linear $fine]
+        dict set result $variant [dict create resistance $resistance grid $grid \
+            reference $reference linear $linear \
+            uncorrelated [::danfit::fit::uncorrelated $reference] \
+            sparam [::danfit::sparam::read $values sp]]
+        if {[llength [dict get $settings checkPoints]]} {
+            set direct [::danfit::grid::readDirect $values $variant \
+                [llength [dict get $settings checkPoints]]]
+            dict set result $variant check [check $reference [dict get $settings checkPoints] $direct]
+        }
+    }
+    if {[::danfit::session::get $values danfit_done] != 1} {
+        error "ngspice stopped before the end of the deck"
+    }
+
+    say $settings "writing the results"
+    ::danfit::report::write $partial $result
+    file delete -force $out
+    file rename $partial $out
+    say $settings "results in $out"
+    return $result
+}
+
+# Predicted against direct F at the check impedances
+proc ::danfit::extract::check {parameters points direct} {
+    variable z0
+    set rows {}
+    foreach point $points factor $direct {
+        set predicted [::danfit::fit::predict $parameters [dict get $point gamma] $z0]
+        lappend rows [dict create name [dict get $point name] z [dict get $point z] \
+            gamma [dict get $point gamma] direct $factor predicted $predicted \
+            error_db [expr {10 * log10($predicted / $factor)}]]
+    }
+    return $rows
+}
+
+# The parameter set that danfit reports: with the drawn gate if there is one
+proc ::danfit::extract::reported {result} {
+    if {[dict exists $result drawn]} {
+        return drawn
+    }
+    return intrinsic
+}

@@ -1,0 +1,161 @@
+# Kit devices, corners and bins
+
+namespace eval ::danfit::kit {
+    # Kit subcircuit, its inner BSIM4 instance, its model stem and the sign
+    # of its drain and gate voltages
+    variable devices {
+        nfet_01v8 {subckt sky130_fd_pr__nfet_01v8 inner msky130_fd_pr__nfet_01v8 model nshort_model sign 1}
+        pfet_01v8 {subckt sky130_fd_pr__pfet_01v8 inner msky130_fd_pr__pfet_01v8 model pshort_model sign -1}
+    }
+
+    # Process corners of the combined library
+    variable corners {tt ss ff sf fs}
+
+    # Gate voltage magnitude that the sweep may reach
+    variable vgsMax 1.8
+
+    # Bins read from the kit, by device
+    variable bins [dict create]
+}
+
+# Folder of the kit in use
+proc ::danfit::kit::root {} {
+    set pdkRoot /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set pdkRoot $::env(PDK_ROOT)
+    }
+    set pdk sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        set pdk $::env(PDK)
+    }
+    set path [file join $pdkRoot $pdk]
+    if {![file isdirectory $path]} {
+        error "no kit at $path (set PDK_ROOT and PDK)"
+    }
+    return $path
+}
+
+# The combined model library that every deck loads
+proc ::danfit::kit::library {} {
+    set path [file join [root] libs.tech combined sky130.lib.spice]
+    if {![file isfile $path]} {
+        error "no model library at $path"
+    }
+    return $path
+}
+
+# One field of a device's entry
+proc ::danfit::kit::device {name key} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "unknown device \"$name\": use [join [dict keys $devices] { or }]"
+    }
+    return [dict get $devices $name $key]
+}
+
+proc ::danfit::kit::checkCorner {corner} {
+    variable corners
+    if {$corner ni $corners} {
+        error "unknown corner \"$corner\": use one of [join $corners {, }]"
+    }
+}
+
+# Read lmin, lmax, wmin and wmax of every model bin of a device
+proc ::danfit::kit::readBins {name} {
+    set subckt [device $name subckt]
+    set stem [device $name model]
+    set path [file join [root] libs.tech combined continuous models_fet.spice]
+    if {![file isfile $path]} {
+        error "no model file at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Cut out the device's subcircuit
+    set start [string first ".subckt  $subckt " $text]
+    if {$start < 0} {
+        set start [string first ".subckt $subckt " $text]
+    }
+    if {$start < 0} {
+        error "no subcircuit $subckt in $path"
+    }
+    set end [string first ".ends" $text $start]
+    set body [string range $text $start $end]
+
+    # Collect the limits of each .model card
+    set result {}
+    foreach card [lrange [regexp -all -inline -indices {\n\.model\s} $body] 0 end] {
+        set from [lindex $card 0]
+        set to [string first "\n.model" $body [expr {$from + 1}]]
+        if {$to < 0} {
+            set to end
+        }
+        set model [string range $body $from $to]
+        if {![regexp "^\\s*\\.model\\s+${stem}\\.(\\d+)\\s" $model -> number]} {
+            continue
+        }
+        set limits [dict create]
+        foreach key {lmin lmax wmin wmax} {
+            if {![regexp -nocase "\\m${key}\\s*=\\s*(\[-+0-9.eE\]+)" $model -> value]} {
+                error "bin $stem.$number has no $key in $path"
+            }
+            dict set limits $key $value
+        }
+        lappend result $number $limits
+    }
+    if {![llength $result]} {
+        error "no $stem bins in $path"
+    }
+    return $result
+}
+
+# Bins of a device, read once
+proc ::danfit::kit::bins {name} {
+    variable bins
+    if {![dict exists $bins $name]} {
+        dict set bins $name [readBins $name]
+    }
+    return [dict get $bins $name]
+}
+
+# Check that W and L (total width and length in um) select a bin, as ngspice
+# selects it from the total width of all fingers
+proc ::danfit::kit::checkSize {name w l} {
+    set width [expr {$w * 1e-6}]
+    set length [expr {$l * 1e-6}]
+    set near {}
+    foreach {number limits} [bins $name] {
+        dict with limits {}
+        set inL [expr {$length >= $lmin * (1 - 1e-9) && $length < $lmax * (1 - 1e-9)}]
+        set inW [expr {$width >= $wmin * (1 - 1e-9) && $width < $wmax * (1 - 1e-9)}]
+        if {$inL && $inW} {
+            return $number
+        }
+        if {$inL} {
+            lappend near [expr {$wmin * 1e6}] [expr {$wmax * 1e6}]
+        }
+    }
+    if {![llength $near]} {
+        error "L $l um of $name is off every bin of the kit"
+    }
+    set low [tcl::mathfunc::min {*}$near]
+    set high [tcl::mathfunc::max {*}$near]
+    error [format "W %g um of %s at L %g um is off the kit's bins (W from %g to %g um at that L)" \
+        $w $name $l $low $high]
+}
+
+# Poly sheet resistance in ohms per square, from Magic's extraction rules
+proc ::danfit::kit::polySheet {} {
+    set path [file join [root] libs.tech magic [file tail [root]].tech]
+    if {![file isfile $path]} {
+        error "no Magic technology file at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\s*resist\s+\(allpolynonres\)/active\s+([0-9.]+)} $text -> milliohms]} {
+        error "no poly sheet resistance in $path"
+    }
+    return [expr {$milliohms / 1000.0}]
+}

@@ -1,0 +1,105 @@
+# ngspice session
+
+namespace eval ::danfit::session {
+    # Output lines that fail a run wherever they appear
+    variable fatal {
+        {^\s*Error\M}
+        {^\s*ERROR\M}
+        {could not find a valid modelname}
+        {Simulation interrupted}
+        {[Ss]ingular matrix}
+        {[Tt]imestep too small}
+        {no such vector}
+        {[Cc]annot alter}
+        {[Nn]o convergence}
+        {[Gg]min stepping failed}
+        {[Ss]ource stepping failed}
+        {doAnalyses:}
+        {unknown subckt}
+        {[Uu]nable to find definition}
+    }
+
+    variable deckName extract.sp
+    variable logName ngspice.log
+}
+
+# True for a plain finite number
+proc ::danfit::session::number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < 1e300}]
+}
+
+# Run one deck in batch in its folder and return its log
+proc ::danfit::session::run {folder deck} {
+    variable deckName
+    variable logName
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    file mkdir $folder
+    set channel [open [file join $folder $deckName] w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deckName > $logName 2>@1} message]
+    cd $here
+    set channel [open [file join $folder $logName]]
+    set log [read $channel]
+    close $channel
+    if {$failed && ![regexp {child process exited abnormally} $message]} {
+        error "ngspice did not run: [lindex [split $message \n] 0]"
+    }
+    check $log [file join $folder $logName]
+    if {$failed} {
+        error "ngspice exited with an error (see [file join $folder $logName])"
+    }
+    return $log
+}
+
+# Fail on the first fatal line of a log
+proc ::danfit::session::check {log path} {
+    variable fatal
+    foreach line [split $log \n] {
+        foreach pattern $fatal {
+            if {[regexp $pattern $line]} {
+                error "ngspice: [string trim $line] (see $path)"
+            }
+        }
+    }
+}
+
+# Every "name = value" line of a log, as a dict; the last one of a name wins
+proc ::danfit::session::values {log} {
+    set result [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# One expected number from the values
+proc ::danfit::session::get {values name} {
+    if {![dict exists $values $name]} {
+        error "ngspice printed no \"$name\" line"
+    }
+    set value [dict get $values $name]
+    if {![number $value]} {
+        error "ngspice printed a garbled \"$name = $value\" line"
+    }
+    return [expr {double($value)}]
+}
+
+# Several expected numbers under a prefix, as a dict by suffix
+proc ::danfit::session::getAll {values prefix names} {
+    set result [dict create]
+    foreach name $names {
+        dict set result $name [get $values ${prefix}$name]
+    }
+    return $result
+}

@@ -290,6 +290,31 @@ proc ::danfit::extract::check {parameters points direct} {
     return $rows
 }
 
+# The check row of the largest error in dB, whatever its sign
+proc ::danfit::extract::worst {rows} {
+    if {![llength $rows]} {
+        error "no check rows to judge"
+    }
+    set result {}
+    foreach row $rows {
+        if {![dict exists $row error_db] || ![string is double -strict [dict get $row error_db]]} {
+            error "check row without a number for error_db: $row"
+        }
+        if {$result eq "" || abs([dict get $row error_db]) > abs([dict get $result error_db])} {
+            set result $row
+        }
+    }
+    return $result
+}
+
+# True when every check row lies within a limit in dB
+proc ::danfit::extract::within {rows limit} {
+    if {![string is double -strict $limit] || $limit <= 0} {
+        error "limit \"$limit\" is not a positive number of dB"
+    }
+    return [expr {abs([dict get [worst $rows] error_db]) <= $limit}]
+}
+
 # The parameter set that danfit reports: with the drawn gate if there is one
 proc ::danfit::extract::reported {result} {
     if {[dict exists $result drawn]} {

@@ -51,7 +51,7 @@ test heldout-off-grid {every held-out impedance lies off every grid point} -body
     set nearest 1.0
     foreach row $rows {
         dict for {pass points} [dict get $result $gate grid] {
-            if {$pass eq "extension"} {
+            if {$pass in {extension inside}} {
                 continue
             }
             foreach point $points {
@@ -64,6 +64,10 @@ test heldout-off-grid {every held-out impedance lies off every grid point} -body
     }
     puts [format "  nearest grid point %.4f away in Gamma" $nearest]
     expr {$nearest > 0.005}
+} -result 1
+
+test heldout-inside {the fitted optimum lies inside the fine pass} -body {
+    dict get $result $gate grid inside
 } -result 1
 
 test heldout-proof "eq. (2.1) from the reference fit within $limit dB of the direct runs" -body {

@@ -254,6 +254,7 @@ proc ::danfit::extract::run {options} {
         set grid [::danfit::grid::read $values $variant]
         set fine [dict get $grid fine]
         set reference [::danfit::fit::reference $fine]
+        dict set grid inside [inside $reference $fine]
         set linear [::danfit::fit::linear $fine]
         dict set result $variant [dict create resistance $resistance grid $grid \
             reference $reference linear $linear \
@@ -275,6 +276,16 @@ proc ::danfit::extract::run {options} {
     file rename $partial $out
     say $settings "results in $out"
     return $result
+}
+
+# Whether the fitted optimum lies within the span of the fine pass
+proc ::danfit::extract::inside {parameters points} {
+    set gs [lmap point $points {lindex $point 0}]
+    set bs [lmap point $points {lindex $point 1}]
+    set gop [dict get $parameters gop]
+    set bop [dict get $parameters bop]
+    return [expr {$gop >= [tcl::mathfunc::min {*}$gs] && $gop <= [tcl::mathfunc::max {*}$gs]
+        && $bop >= [tcl::mathfunc::min {*}$bs] && $bop <= [tcl::mathfunc::max {*}$bs]}]
 }
 
 # Predicted against direct F at the check impedances

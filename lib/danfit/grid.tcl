@@ -49,6 +49,8 @@ proc ::danfit::grid::pass {settings variant name gExpression bExpression} {
     set lines [list \
         "let k = 0" \
         "let f_min = 1e99" \
+        "let row_length = j_last - j_first + 1" \
+        "let f_all = vector((i_last - i_first + 1) * row_length)" \
         "let i = i_first" \
         "while i <= i_last" \
         "  let j = j_first" \
@@ -63,6 +65,7 @@ proc ::danfit::grid::pass {settings variant name gExpression bExpression} {
         "    let ${name}_g_{\$sk} = gs" \
         "    let ${name}_b_{\$sk} = bs" \
         "    let ${name}_f_{\$sk} = f" \
+        "    let f_all\[k\] = f" \
         "    print ${name}_g_{\$sk} ${name}_b_{\$sk} ${name}_f_{\$sk}" \
         "    if f < f_min" \
         "      let f_min = f" \
@@ -75,7 +78,8 @@ proc ::danfit::grid::pass {settings variant name gExpression bExpression} {
         "  let i = i + 1" \
         "end" \
         "let ${name}_count = k" \
-        "print ${name}_count"
+        "print ${name}_count" \
+        "let k_min = (i_min - i_first) * row_length + j_min - j_first"
     return [join $lines \n]
 }
 
@@ -157,9 +161,17 @@ proc ::danfit::grid::control {settings prefix} {
         "  quit" \
         "end" \
         "" \
-        "* Fine pass over one coarse step either side of the least F" \
+        "* Take B_s of least F from a parabola through the least F and its" \
+        "* neighbours in B_s, then G_s of least F along that B_s" \
+        "let f_low = f_all\[k_min - 1\]" \
+        "let f_high = f_all\[k_min + 1\]" \
+        "let b_centre = b_first + j_min * b_step - b_step * (f_high - f_low) / (2 * (f_low - 2 * f_min + f_high))" \
+        "let j_first = 0" \
+        "let j_last = 0" \
+        [pass $settings $prefix ${prefix}_line $g b_centre] \
         "let g_centre = g_first * g_ratio ^ i_min" \
-        "let b_centre = b_first + j_min * b_step" \
+        "" \
+        "* Fine pass over one coarse step either side of that point" \
         "let i_first = -$fineSteps" \
         "let i_last = $fineSteps" \
         "let j_first = -$fineSteps" \
@@ -226,6 +238,7 @@ proc ::danfit::grid::read {values prefix} {
             [expr {1e3 * [::danfit::session::get $values ${prefix}_edge_g]}] \
             [expr {1e3 * [::danfit::session::get $values ${prefix}_edge_b]}]]
     }
+    dict set result line [points $values ${prefix}_line]
     dict set result fine [points $values ${prefix}_fine]
     return $result
 }

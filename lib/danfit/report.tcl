@@ -83,7 +83,7 @@ proc ::danfit::report::write {folder result} {
             continue
         }
         dict for {pass points} [dict get $result $gate grid] {
-            if {$pass eq "extension"} {
+            if {$pass in {extension inside}} {
                 continue
             }
             foreach point $points {
@@ -147,9 +147,10 @@ proc ::danfit::report::table {result} {
                 [dict get $parameters residual_db]]
         }
         set variant [dict get $result $gate]
-        lappend lines [format "%-19s R_g %.3g ohm, %d coarse and %d fine points, extension %s, B_op spread %.2g mS" \
+        lappend lines [format "%-19s R_g %.3g ohm, %d coarse and %d fine points, extension %s, optimum %s the fine pass, B_op spread %.2g mS" \
             "" [dict get $variant resistance] [llength [dict get $variant grid coarse]] \
             [llength [dict get $variant grid fine]] [dict get $variant grid extension] \
+            [expr {[dict get $variant grid inside] ? "inside" : "outside"}] \
             [expr {1e3 * [dict get $variant reference bspread]}]]
     }
 

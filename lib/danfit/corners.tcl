@@ -51,6 +51,14 @@ proc ::danfit::corners::cut {limit} {
     return $limit
 }
 
+# A count with the singular or plural noun
+proc ::danfit::corners::plural {count singular pluralForm} {
+    if {$count == 1} {
+        return "$count $singular"
+    }
+    return "$count $pluralForm"
+}
+
 # Label of one run, as in "ss 27 C"
 proc ::danfit::corners::label {corner temp} {
     return [format "%s %g C" $corner $temp]
@@ -140,7 +148,7 @@ proc ::danfit::corners::pool {commandLines names limit} {
     if {$workers > $count} {
         set workers $count
     }
-    say "starting $count runs on $workers workers"
+    say "starting [plural $count run runs] on [plural $workers worker workers]"
     for {set i 0} {$i < $count} {incr i} {
         lappend waiting $i
     }
@@ -234,6 +242,8 @@ proc ::danfit::corners::finish {i channel} {
             set reason "exited [lindex $code 2]"
         }
         dict set outcomes $i reason $reason
+    } else {
+        dict set outcomes $i reason {}
     }
     set seconds [expr {([clock milliseconds] - [dict get $outcomes $i started]) / 1000.0}]
     dict set outcomes $i status $status

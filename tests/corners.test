@@ -186,17 +186,19 @@ test corners-failed-run {a run that fails names its corner and leaves no corners
         [lindex $lines end]] [file exists [file join $folder corners.csv]]
 } -result {1 1 0}
 
-test corners-two {tt and ss at 27 C on two workers give two rows and different F_op} -body {
+# The ff corner prints model warnings on standard error at every analysis,
+# which must not split the lines that danfit reads
+test corners-two {tt and ff at 27 C on two workers give two rows and different F_op} -body {
     set folder [file join $runs two]
     file delete -force $folder
     set started [clock milliseconds]
-    lassign [danfit corners -corners {tt ss} -temps 27 -jobs 2 -w 240 -nf 96 -id 2.3m -out $folder] status lines
+    lassign [danfit corners -corners {tt ff} -temps 27 -jobs 2 -w 240 -nf 96 -id 2.3m -out $folder] status lines
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set summary [file join $folder corners.csv]
     set corners [summary_column $summary corner]
-    lassign [summary_column $summary fop] tt ss
-    puts [format "  wall %.1f s, F_op tt %s, ss %s" $seconds $tt $ss]
-    list $status $corners [expr {$ss != $tt}]
-} -result {0 {tt ss} 1}
+    lassign [summary_column $summary fop] tt ff
+    puts [format "  wall %.1f s, F_op tt %s, ff %s" $seconds $tt $ff]
+    list $status $corners [expr {$ff != $tt}]
+} -result {0 {tt ff} 1}
 
 cleanupTests

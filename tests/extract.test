@@ -11,8 +11,10 @@ set runs [file join $root build tests extract]
 file delete -force $runs
 file mkdir $runs
 
-# A 10 um nfet at 100 uA, without gate resistance
-set small [list w 10 nf 4 id 100u rg 0 quiet 1]
+# A 10 um nfet at 100 uA and 85 C, without gate resistance, with one direct
+# run from 50 ohm
+set small [list w 10 nf 4 id 100u rg 0 temp 85 quiet 1 \
+    check [file join $root tests cases extract fifty.txt]]
 
 # Run the command line and return its exit code, stderr lines and folder state
 proc command {out args} {
@@ -21,7 +23,7 @@ proc command {out args} {
     return [list $code [llength $lines] [lindex $lines end] [file exists $out]]
 }
 
-puts "extract.test: a 10 um nfet at 100 uA, tt, 27 C"
+puts "extract.test: a 10 um nfet at 100 uA, tt, 85 C"
 set result [danfit::extract::run [dict merge $small [list out [file join $runs small]]]]
 set log [file join $runs small ngspice.log]
 
@@ -52,6 +54,39 @@ test extract-small-fits {the reference and linear fits agree and both fit the gr
     list [expr {$spread < 1e-4}] [expr {[dict get $reference residual_db] < 1e-3}] \
         [expr {[dict get $linear residual_db] < 1e-3}]
 } -result {1 1 1}
+
+# A deck of the 10 um nfet from 50 ohm whose source resistor is put at
+# 290 K by a literal dtemp, and whose F is the plain ratio of output noise
+proc literalDeck {vgs} {
+    return [join [list "10 um nfet from a 290 K source" \
+        ".lib \"[danfit::kit::library]\" tt" ".temp 85" \
+        "Vg g 0 [format %.12g $vgs]" "Vd d 0 0.9" \
+        "Xm dx gx 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4" \
+        "Lg g gx 1" "Ld d dx 1" "Cin in gx 1e-6" "Cout dx out 1e-6" "Rl out 0 50 noisy=0" \
+        "Is 0 in dc 0 ac 1" "Rs in 0 50 dtemp=-68.15" \
+        ".control" "set numdgt=12" "noise v(out) is lin 1 915e6 915e6 1" "setplot noise1" \
+        "let literal_f = onoise_spectrum^2 / onoise_rs^2" "print literal_f" ".endc" ".end" ""] \n]
+}
+
+test extract-source-temperature {F from 50 ohm at 85 C: the share referred to 290 K equals a literal dtemp run} -body {
+    set output [danfit::session::run [file join $runs literal] [literalDeck [dict get $result bias vgs]]]
+    set literal [danfit::session::get [danfit::session::values $output] literal_f]
+    set referred [dict get [lindex [dict get $result intrinsic check] 0] direct]
+    puts [format "  F referred %.8f, F with dtemp %.8f" $referred $literal]
+    expr {abs($referred / $literal - 1) < 1e-6}
+} -result 1
+
+test extract-pfet {a pfet is biased with negative gate and drain voltages} -body {
+    set pfet [danfit::extract::run [list device pfet_01v8 w 10 nf 4 id 100u rg 0 quiet 1 \
+        out [file join $runs pfet]]]
+    set bias [dict get $pfet bias]
+    set reference [dict get $pfet intrinsic reference]
+    puts [format "  V_GS %.4f V, V_DS %.3f V, I_D off by %.1e, G_op %.4f mS, F_op %.5f" \
+        [dict get $bias vgs] [dict get $bias vds] [dict get $bias error] \
+        [expr {1e3 * [dict get $reference gop]}] [dict get $reference fop]]
+    list [expr {[dict get $bias vgs] < 0}] [format %.3f [dict get $bias vds]] \
+        [expr {abs([dict get $bias error]) < 1e-3}] [dict get $pfet intrinsic grid inside]
+} -result {1 -0.900 1 1}
 
 # Narrow the coarse pass's top so that G_op of the 10 um device lies above it
 proc narrowed {top body} {

@@ -188,7 +188,7 @@ proc ::danfit::extract::netlist {settings} {
             "Cout$s d$s out$s $coupler" \
             "Rl$s out$s 0 50 noisy=0" \
             "Is$s 0 in$s dc 0 ac 1" \
-            [format "Rs$s in$s 0 50 dtemp=%.6g" [expr {16.85 - $temp}]] \
+            "Rs$s in$s 0 50" \
             "Cs$s in$s 0 1e-30" \
             "Ls$s in$s 0 1e12"
     }

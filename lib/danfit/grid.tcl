@@ -17,11 +17,12 @@ namespace eval ::danfit::grid {
 }
 
 # Control lines that set the source of one variant's noise copy to
-# gs + j bs and leave its noise factor in f; the source resistor is at 290 K
-# whatever the circuit temperature
+# gs + j bs and leave its noise factor in f. The source resistor sits at the
+# circuit temperature, so its share of the output noise is referred to 290 K.
 proc ::danfit::grid::point {settings variant} {
     dict with settings {}
     set s _$variant
+    set kelvin [format %.12g [expr {$temp + 273.15}]]
     set omega [format %.12g [expr {2 * acos(-1) * $freq}]]
     return [join [list \
         "let rs_value = 1 / gs" \
@@ -38,7 +39,8 @@ proc ::danfit::grid::point {settings variant} {
         "alter ls$s inductance = ls_value" \
         "noise v(out$s) is$s lin 1 $freq $freq 1" \
         "setplot const" \
-        "let f = noise1.onoise_spectrum^2 / noise1.onoise_rs$s^2" \
+        "let n_source = noise1.onoise_rs$s^2" \
+        "let f = 1 + (noise1.onoise_spectrum^2 - n_source) / (n_source * 290 / $kelvin)" \
         "destroy all"] \n]
 }
 

@@ -21,6 +21,7 @@ namespace eval ::danfit::session {
 
     variable deckName extract.sp
     variable logName ngspice.log
+    variable errorName ngspice.err
 }
 
 # True for a plain finite number
@@ -31,10 +32,13 @@ proc ::danfit::session::number {text} {
     return [expr {abs(double($text)) < 1e300}]
 }
 
-# Run one deck in batch in its folder and return its log
+# Run one deck in batch in its folder and return its log. Standard error goes
+# to a file of its own, because ngspice's model warnings on it would
+# otherwise split the printed lines of standard output.
 proc ::danfit::session::run {folder deck} {
     variable deckName
     variable logName
+    variable errorName
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
@@ -45,19 +49,21 @@ proc ::danfit::session::run {folder deck} {
 
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deckName > $logName 2>@1} message]
+    set failed [catch {exec ngspice -b $deckName > $logName 2> $errorName} message]
     cd $here
-    set channel [open [file join $folder $logName]]
-    set log [read $channel]
-    close $channel
+    foreach name [list $errorName $logName] {
+        set channel [open [file join $folder $name]]
+        set text($name) [read $channel]
+        close $channel
+        check $text($name) [file join $folder $name]
+    }
     if {$failed && ![regexp {child process exited abnormally} $message]} {
         error "ngspice did not run: [lindex [split $message \n] 0]"
     }
-    check $log [file join $folder $logName]
     if {$failed} {
         error "ngspice exited with an error (see [file join $folder $logName])"
     }
-    return $log
+    return $text($logName)
 }
 
 # Fail on the first fatal line of a log

@@ -2,14 +2,21 @@
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout test signoff clean
+.PHONY: all layout extract test signoff clean
 
-all: layout signoff
+all: layout extract signoff
+
+# M1 of the block at its own bias, tt and 27 C
+EXTRACT = -device nfet_01v8 -w 240 -l 0.15 -nf 96 -id 2.3m -vds 0.74 -corner tt -temp 27
 
 # Draw the block and write build/gds/lna.gds
 layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna/lna.tcl < /dev/null
+
+# Extract the noise parameters of M1 into build/danfit/m1
+extract:
+	tclsh bin/danfit extract $(EXTRACT) -out build/danfit/m1
 
 test:
 	tclsh tests/all.tcl

@@ -53,17 +53,23 @@ CI. An open row names what is still missing.
        at 10 um, and the fit becomes singular.
      - serious
      - Grid scaled by omega C_gg, extended once past an edge minimum, and a
-       minimum still on an edge fails with a one-line reason.
-     - extraction tests at M1's size and at 10 um, and a forced edge case
-     - open, no extraction yet
+       minimum still on an edge fails with a one-line reason. The fine pass
+       is centred on the B_s of least F from a parabola through the coarse
+       minimum and its neighbours, and on the least F along that B_s.
+     - ``heldout-inside`` in tests/heldout.test (M1), and
+       ``extract-small-gop``, ``extract-edge-extended`` and
+       ``extract-edge-fails`` in tests/extract.test (10 um, G_op 0.0023 mS)
+     - covered
    * - 6
      - ngspice's ``.sp`` noise parameters leave out flicker noise and refer
        to the circuit temperature, so they cannot check the fit.
      - moderate
      - ``.sp`` values printed for information only. A four-parameter linear
        fit and direct runs at the held-out points check the reference fit.
-     - test of the two fits against each other and the held-out runs
-     - open, no extraction yet
+     - ``extract-small-fits`` in tests/extract.test (the two fits against
+       each other), ``heldout-proof`` and ``heldout-linear`` in
+       tests/heldout.test (both fits against 12 direct runs)
+     - covered
    * - 7
      - A source resistor with ``dtemp={16.85-temper}`` becomes a noiseless
        behavioural source in ngspice 45, so NF is meaningless.

@@ -124,9 +124,9 @@ proc ::danfit::report::table {result} {
         [expr {1e3 * [dict get $bias gds]}] [expr {1e15 * [dict get $bias cgg]}] \
         [expr {[dict get $bias ft] / 1e9}]]
     lappend lines ""
-    lappend lines [format "%-9s %-9s %7s %7s %8s %8s %8s %7s %7s %8s %8s %8s %9s" \
-        gate fit F_op NF_op R_n G_op B_op |G_op| angle G_n1 G_gamma B_gamma residual]
-    lappend lines [format "%-9s %-9s %7s %7s %8s %8s %8s %7s %7s %8s %8s %8s %9s" \
+    lappend lines [format "%-9s %-9s %7s %7s %8s %8s %8s %10s %7s %8s %8s %8s %9s" \
+        gate fit F_op NF_op R_n G_op B_op |Gamma_op| angle G_n1 G_gamma B_gamma residual]
+    lappend lines [format "%-9s %-9s %7s %7s %8s %8s %8s %10s %7s %8s %8s %8s %9s" \
         "" "" "" dB ohm mS mS "" deg mS mS mS dB]
     foreach gate {intrinsic drawn} {
         if {![dict exists $result $gate]} {
@@ -136,7 +136,7 @@ proc ::danfit::report::table {result} {
             set parameters [dict get $result $gate $method]
             set uncorrelated [::danfit::fit::uncorrelated $parameters]
             lassign [gammaOp $parameters] magnitude angle
-            lappend lines [format "%-9s %-9s %7.4f %7.3f %8.2f %8.4f %8.4f %7.4f %7.2f %8.4f %8.4f %8.4f %9.2e" \
+            lappend lines [format "%-9s %-9s %7.4f %7.3f %8.2f %8.4f %8.4f %10.4f %7.2f %8.5f %8.5f %8.4f %9.2e" \
                 $gate $method [dict get $parameters fop] \
                 [::danfit::fit::decibels [dict get $parameters fop]] \
                 [dict get $parameters rn] [expr {1e3 * [dict get $parameters gop]}] \

@@ -11,22 +11,91 @@ apt-get install -y tcllib gnuplot-nox && make
 make test
 ```
 
-The first installs the Debian packages that the project uses, draws the layout (`make layout`, which writes build/gds/lna.gds) and signs the block off (`make signoff`). The second runs every tcltest file through tests/all.tcl.
+The first installs the Debian packages that the project uses, draws the layout (`make layout`, which writes build/gds/lna.gds), extracts the noise parameters of the block's input nfet M1 (`make extract`, described below) and signs the block off (`make signoff`). The second runs every tcltest file through tests/all.tcl.
 
 The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`. The project needs `signoff`, the sign-off tool of this workplace, which runs the kit's DRC and LVS, extracts the layout with Magic's RC extraction (`parasitics = "rc"` in signoff/lna.toml), runs the benches on the extracted netlist at every corner and over 40 mismatch samples, and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, and it is not a sign-off.
 
-.ci/run is what CI runs. It installs the packages, checks that the tools are on PATH, runs `make layout`, `make test` and `signoff run signoff/lna.toml`, prints signoff/pending and the time of each step, and fails when the sign-off fails.
+.ci/run is what CI runs. It installs the packages, checks that the tools are on PATH, runs `make layout`, `make extract`, `make test` and `signoff run signoff/lna.toml`, prints signoff/pending and the time of each step, and fails when the sign-off fails.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
+| bin/danfit | The command line, a tclsh script |
+| lib/danfit/ | The Tcl package, one file for each stage of an extraction |
 | cells/lna/ | The block's netlist (lna.spice) and its sizes (sizes.spice) |
 | layout/lna/ | Magic Tcl that draws the block from the sizes file |
 | benches/lna/ | ngspice benches ac.sp, noise.sp and dc.sp, and run.tcl, through which `signoff` runs ac.sp and noise.sp |
 | signoff/ | lna.toml, the locked lna.limits.toml and the pending list |
 | tests/ | tcltest files, the runner all.tcl, tests/cases/ for inputs written here |
 | doc/ | Design notes of the block and the design review table |
+
+## Noise parameters with danfit extract
+
+`danfit extract` biases one nfet_01v8 or pfet_01v8 of the kit at a drain current that you give, sweeps the source admittance seen by its gate with `.noise`, and fits the noise parameters F_op, R_n and Y_op = G_op + jB_op by the method of Chapter 2, Low-Noise Amplifiers, section 2.1. `make extract` runs it for M1 at its own bias in the block:
+
+```
+bin/danfit extract -device nfet_01v8 -w 240 -l 0.15 -nf 96 -id 2.3m -vds 0.74 -corner tt -temp 27 -out build/danfit/m1
+```
+
+It printed this table (a `make extract` run of 2026-12-23, with lib/danfit as of this section's commit):
+
+```
+nfet_01v8  W 240 um  L 0.15 um  nf 96  at 2.3 mA, V_DS 0.74 V, tt, 27 C, 915 MHz
+bias      V_GS 0.7468 V  I_D 2.3 mA (+0.0000%)  gm 30.907 mS  gds 1.742 mS  C_gg 171.9 fF  f_T 28.62 GHz
+
+gate      fit          F_op   NF_op      R_n     G_op     B_op |Gamma_op|   angle     G_n1  G_gamma  B_gamma  residual
+                                 dB      ohm       mS       mS                deg       mS       mS       mS        dB
+intrinsic reference  1.0234   0.100    54.29   0.2135  -1.6929     0.9790    9.68  0.00247  0.00212   1.6929  2.08e-09
+intrinsic linear     1.0234   0.100    54.29   0.2135  -1.6929     0.9790    9.68  0.00247  0.00212   1.6929  2.03e-09
+                    R_g 0 ohm, 169 coarse and 81 fine points, extension none, optimum inside the fine pass, B_op spread 1.3e-09 mS
+drawn     reference  1.0497   0.211    57.18   0.4251  -1.6073     0.9586    9.19  0.01033  0.00972   1.6073  3.67e-10
+drawn     linear     1.0497   0.211    57.18   0.4251  -1.6073     0.9586    9.19  0.01033  0.00972   1.6073  3.67e-10
+                    R_g 2.79 ohm, 169 coarse and 81 fine points, extension none, optimum inside the fine pass, B_op spread 9.6e-13 mS
+
+ngspice .sp (drawn gate), for information only: NFmin 0.185 dB, Rn 45.52 ohm, NF at 50 ohm 2.828 dB
+danfit .noise (drawn gate): NF_op 0.211 dB, NF at 50 ohm 3.330 dB
+ngspice's .sp noise leaves out the model's flicker noise and is referred to the circuit
+temperature, not to 290 K, so its figures lie below the .noise extraction.
+```
+
+The options are listed below. Widths and lengths are in micrometres, and every value may carry a SPICE scale suffix (2.3m, 915meg).
+
+| Option | Default | Meaning |
+|---|---|---|
+| -device | nfet_01v8 | nfet_01v8 or pfet_01v8 |
+| -w, -l, -nf | none, 0.15, 1 | Total width, length and finger count. The size must select one of the kit's model bins, which ngspice chooses from the total width |
+| -id | none | Drain current in amperes |
+| -vds | 0.9 | Drain-source voltage, its magnitude for a pfet. The body sits at the source |
+| -freq | 915e6 | Analysis frequency in hertz |
+| -corner, -temp | tt, 27 | Process corner of the combined library (tt, ss, ff, sf, fs) and temperature in C |
+| -rg | auto | Gate resistance of the drawn fingers in ohms. auto takes Magic's poly sheet resistance times W_f/L, a third of it for fingers contacted at one end, over the finger count. 0 leaves it out |
+| -check | none | A file of source impedances (lines of name, R and X in ohms) at which F is run directly and predicted by eq. (2.1) |
+| -out | build/danfit/DEVICE_CORNER_TEMPC | Run folder |
+
+### How a run works
+
+A run is one ngspice process with one thread, in its own folder, that loads the kit's combined library once. The deck holds a copy of the device for each gate variant and one more for `.sp`, all on one gate and drain bias fed through 1 H chokes. The couplers are sized for 0.1 milliohm at the analysis frequency instead of the 1 F of a textbook bench, because a 1 F capacitor next to a source of a few kilohms leaves ngspice's noise solve ill-conditioned (the fit residual at M1 was 7e-4 dB with 1 F and 2e-9 dB with 1.7 uF). The deck's `.control` block does every stage and prints each result as `name = value`, and Tcl reads only the names that it expects. A missing or garbled line, an ngspice error, or a current that no gate voltage up to 1.8 V reaches stops the run with a one-line reason.
+
+1. The gate voltage comes from a DC sweep of V_GS at the drain voltage, then five Newton steps on the operating point. The run fails unless the current lies within 0.1% of the target.
+2. The source is a 1 A Norton source with G_s as a resistor at the circuit temperature and B_s as a capacitor or an inductor. F at a point is 1 plus the rest of the output noise over the source resistor's share, referred to 290 K, as in the block's noise bench.
+3. The coarse pass spans G_s on a log scale from omega C_gg/1000 to 40 mS and B_s linearly over plus and minus (3 omega C_gg + 10 mS), 13 by 13 points. If the least F lies on an edge, the pass is extended once by its own span past that edge, and a least F still on an edge fails the run.
+4. B_s of least F comes from a parabola through the coarse minimum and its two neighbours in B_s, and a line of 13 points along that B_s gives the G_s of least F. The fine pass is 9 by 9 points over one coarse step either side of that point. The table says whether the fitted optimum lies inside it.
+5. The reference fit takes a parabola in B_s for each G_s of the fine pass, whose vertices give B_op and their spread, then a quadratic of G_s F along B_op for G_op, then the straight line F = F_op + R_n x of eq. (2-7) for R_n and F_op. The four-parameter linear fit of G_s F on G_s^2 + B_s^2, G_s, B_s and 1 is computed from the same points and printed beside it. Both residuals are in dB.
+
+The uncorrelated form of the feedback paper, section 3 (R_n, G_n1 and Y_gamma = G_gamma + jB_gamma) is printed beside the fitted parameters. Every parameter is given for the intrinsic device and for the device with its drawn gate resistance, because the kit's cards carry none. danfit reports the second.
+
+ngspice's own NFmin, Rn and NF at 50 ohm from `.sp` are printed for information only. They leave out the model's flicker noise and are referred to the circuit temperature, so they lie below the extraction. For M1 above, NF at 50 ohm is 2.83 dB from `.sp` against 3.33 dB from `.noise`.
+
+The run writes extract.sp, ngspice.log and ngspice.err, results.csv (one row for each gate variant and fit), grid.csv (every grid point) and, with -check, check.csv into a folder named DIR.partial, and renames it to DIR only after the last stage. A run that fails leaves its DIR.partial with the deck and the logs, and no result file.
+
+### Over corners
+
+`danfit corners -corners "tt ss ff" -temps "-40 27 85"` takes the same options and runs one extraction per corner and temperature through a pool of at most `nproc` workers. It writes each run into its own folder under build/danfit/corners and, when every run has passed, corners.csv and a table of the reported parameters. A run that fails is named with its reason, and the command exits non-zero without a summary.
+
+### The held-out proof
+
+tests/heldout.test extracts M1 at the size in cells/lna/sizes.spice and at the mirror's current (100 uA times the width ratio of M2 to MBp), with V_DS at its own V_GS of 0.74 V because R_f ties its drain to its gate. It runs F directly at the 12 source impedances of tests/cases/heldout/m1.txt, which lie off every grid point and of which nine have |Im Gamma_s| of 0.3 or more, and compares them with eq. (2.1) in its standard form (F_op and |Gamma_op| squared, where the chapter's printing shows F_0 and |Gamma_0P|). The proof holds when every point lies within 0.25 dB. The planted fault tests/faults/conjugate_gamma1.patch conjugates Gamma_1 in eq. (2.1), and its [[fault]] entry in signoff/lna.toml runs this test.
 
 ## The block
 

@@ -1,5 +1,9 @@
 # Resistor networks of extracted netlists
 
+foreach stage {complex fit} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] lib danfit $stage.tcl]
+}
+
 namespace eval network {}
 
 # Read the wire resistors Rw of a netlist as node, node and ohms
@@ -98,46 +102,9 @@ proc network::resistance {wires from to} {
     set current [lrepeat $n 0.0]
     lset current [dict get $index $from] 1.0
 
-    # Eliminate with partial pivoting
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
-            if {abs([lindex $matrix $r $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $r
-            }
-        }
-        if {[lindex $matrix $pivot $k] == 0.0} {
-            error "singular network between $from and $to"
-        }
-        if {$pivot != $k} {
-            set swap [lindex $matrix $k]
-            lset matrix $k [lindex $matrix $pivot]
-            lset matrix $pivot $swap
-            set swap [lindex $current $k]
-            lset current $k [lindex $current $pivot]
-            lset current $pivot $swap
-        }
-        set diagonal [lindex $matrix $k $k]
-        for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
-            set factor [expr {[lindex $matrix $r $k] / $diagonal}]
-            if {$factor == 0.0} {
-                continue
-            }
-            for {set c $k} {$c < $n} {incr c} {
-                lset matrix $r $c [expr {[lindex $matrix $r $c] - $factor * [lindex $matrix $k $c]}]
-            }
-            lset current $r [expr {[lindex $current $r] - $factor * [lindex $current $k]}]
-        }
-    }
-
-    # Substitute back for the node voltages
-    set voltage [lrepeat $n 0.0]
-    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
-        set sum [lindex $current $k]
-        for {set c [expr {$k + 1}]} {$c < $n} {incr c} {
-            set sum [expr {$sum - [lindex $matrix $k $c] * [lindex $voltage $c]}]
-        }
-        lset voltage $k [expr {$sum / [lindex $matrix $k $k]}]
+    # Solve for the node voltages
+    if {[catch {::danfit::fit::solve $matrix $current} voltage]} {
+        error "singular network between $from and $to"
     }
     return [lindex $voltage [dict get $index $from]]
 }

@@ -169,10 +169,10 @@ proc ::danfit::report::table {result} {
     if {[dict exists $result $gate check]} {
         lappend lines "" [format "check at %d source impedances, %s gate, eq. (2.1) against direct .noise" \
             [llength [dict get $result $gate check]] $gate]
-        lappend lines [format "%-8s %8s %8s %8s %8s %9s %9s %8s" name R X Re(G_s) Im(G_s) "NF run" "NF (2.1)" error]
-        lappend lines [format "%-8s %8s %8s %8s %8s %9s %9s %8s" "" ohm ohm "" "" dB dB dB]
+        lappend lines [format "%-8s %8s %8s %9s %9s %9s %9s %8s" name R X "Re Gam_s" "Im Gam_s" "NF run" "NF (2.1)" error]
+        lappend lines [format "%-8s %8s %8s %9s %9s %9s %9s %8s" "" ohm ohm "" "" dB dB dB]
         foreach row [dict get $result $gate check] {
-            lappend lines [format "%-8s %8.2f %8.2f %8.4f %8.4f %9.4f %9.4f %+8.4f" \
+            lappend lines [format "%-8s %8.2f %8.2f %9.4f %9.4f %9.4f %9.4f %+8.4f" \
                 [dict get $row name] {*}[dict get $row z] {*}[dict get $row gamma] \
                 [::danfit::fit::decibels [dict get $row direct]] \
                 [::danfit::fit::decibels [dict get $row predicted]] [dict get $row error_db]]

@@ -105,10 +105,12 @@ proc summary_column {path name} {
 set cores [exec nproc]
 puts "corners.test: pool of tclsh children on $cores cores, then danfit corners"
 
+# The limit of 3 is itself cut on a machine of fewer cores
 test corners-pool-limit {six children under a limit of 3 never run more than 3 at once} -body {
+    set limit [expr {min(3, $cores)}]
     lassign [pool_children [file join $runs pool_limit] 6 3] workers peak finished statuses
-    list $workers [expr {$peak <= 3}] $finished $statuses
-} -result {3 1 6 ok}
+    list [expr {$workers == $limit}] [expr {$peak <= $limit}] $finished $statuses
+} -result {1 1 6 ok}
 
 test corners-pool-serial {a limit of 1 runs the children one after the other} -body {
     lassign [pool_children [file join $runs pool_serial] 3 1] workers peak finished statuses

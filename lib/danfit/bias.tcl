@@ -14,7 +14,7 @@ namespace eval ::danfit::bias {
 
 # Control lines that find the gate voltage for the drain current. The deck
 # names the gate source Vg, the drain source Vd and the device instance
-# that instanceName gives; sign is -1 for a pfet.
+# that the setting instance gives; sign is -1 for a pfet.
 proc ::danfit::bias::control {settings} {
     variable step
     variable newtonSteps

@@ -6,7 +6,6 @@ namespace eval ::danfit::extract {
         corner tt temp 27 rg auto out {} check {} quiet 0
     }
 
-
     # Reference impedance of Gamma and eq. (2.1)
     variable z0 50.0
 }
@@ -258,14 +257,14 @@ proc ::danfit::extract::run {options} {
         set linear [::danfit::fit::linear $fine]
         dict set result $variant [dict create resistance $resistance grid $grid \
             reference $reference linear $linear \
-            uncorrelated [::danfit::fit::uncorrelated $reference] \
-            sparam [::danfit::sparam::read $values sp]]
+            uncorrelated [::danfit::fit::uncorrelated $reference]]
         if {[llength [dict get $settings checkPoints]]} {
             set direct [::danfit::grid::readDirect $values $variant \
                 [llength [dict get $settings checkPoints]]]
             dict set result $variant check [check $reference [dict get $settings checkPoints] $direct]
         }
     }
+    dict set result sparam [::danfit::sparam::read $values sp]
     if {[::danfit::session::get $values danfit_done] != 1} {
         error "ngspice stopped before the end of the deck"
     }

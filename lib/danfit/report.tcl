@@ -31,7 +31,13 @@ proc ::danfit::report::row {result gate method} {
     set variant [dict get $result $gate]
     set parameters [dict get $variant $method]
     set uncorrelated [::danfit::fit::uncorrelated $parameters]
-    set sparam [dict get $variant sparam]
+
+    # The .sp copy carries only the reported gate
+    set spice [list "" "" ""]
+    if {$gate eq [::danfit::extract::reported $result]} {
+        set sparam [dict get $result sparam]
+        set spice [list [dict get $sparam spice_nfmin] [dict get $sparam spice_rn] [dict get $sparam spice_nf]]
+    }
     lassign [gammaOp $parameters] magnitude angle
     set bspread ""
     if {[dict exists $parameters bspread]} {
@@ -49,7 +55,7 @@ proc ::danfit::report::row {result gate method} {
         $magnitude $angle \
         [dict get $uncorrelated gn1] [dict get $uncorrelated ggamma] [dict get $uncorrelated bgamma] \
         [dict get $parameters residual_db] [dict get $parameters residual_max_db] $bspread \
-        [dict get $sparam spice_nfmin] [dict get $sparam spice_rn] [dict get $sparam spice_nf]]
+        {*}$spice]
 }
 
 # A list as one CSV line
@@ -156,7 +162,7 @@ proc ::danfit::report::table {result} {
 
     # ngspice's own figures beside the reported set at 50 ohm
     set gate [::danfit::extract::reported $result]
-    set sparam [dict get $result $gate sparam]
+    set sparam [dict get $result sparam]
     set at50 [::danfit::fit::predict [dict get $result $gate reference] {0.0 0.0}]
     lappend lines "" \
         [format "ngspice .sp (%s gate), for information only: NFmin %.3f dB, Rn %.2f ohm, NF at 50 ohm %.3f dB" \

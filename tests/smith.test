@@ -101,6 +101,45 @@ proc failedDraw {folder path chart} {
         [file exists [file join $folder smith.png.partial]] $message]
 }
 
+# Read the labels a script places in chart coordinates as the dicts that the
+# box estimate of danfit::smith takes
+proc placedLabels {script} {
+    set labels {}
+    foreach {line text x y justify dx dy size} [regexp -all -inline -line {^set label '((?:[^']|'')*)' at ([-+.0-9eE]+),([-+.0-9eE]+) (left|right|center)(?: offset ([-.0-9]+),([-.0-9]+))? font ',([0-9]+)'} $script] {
+        if {$dx eq ""} {
+            lassign {0 0} dx dy
+        }
+        lappend labels [dict create text [string map {'' '} $text] at [list $x $y] justify $justify \
+            offset [list $dx $dy] size $size]
+    }
+    return $labels
+}
+
+# Read the x and y ranges of a script as left, right, bottom and top
+proc ranges {script} {
+    regexp -line {^set xrange \[([^:]+):([^\]]+)\]$} $script -> left right
+    regexp -line {^set yrange \[([^:]+):([^\]]+)\]$} $script -> bottom top
+    return [list $left $right $bottom $top]
+}
+
+# List the pairs of labels whose estimated boxes overlap, at the zoom of a
+# view whose side is the given number of Gamma units
+proc overlapping {labels side} {
+    set zoom [expr {$side / 2.24}]
+    set boxes [lmap label $labels {danfit::smith::box $label $zoom}]
+    set pairs {}
+    for {set i 0} {$i < [llength $boxes]} {incr i} {
+        lassign [lindex $boxes $i] left bottom right top
+        for {set j [expr {$i + 1}]} {$j < [llength $boxes]} {incr j} {
+            lassign [lindex $boxes $j] otherLeft otherBottom otherRight otherTop
+            if {$left < $otherRight && $otherLeft < $right && $bottom < $otherTop && $otherBottom < $top} {
+                lappend pairs "[dict get [lindex $labels $i] text] / [dict get [lindex $labels $j] text]"
+            }
+        }
+    }
+    return $pairs
+}
+
 set gamma \u0393
 set sampleCurves [list \
     [dict create style noise label "NF 1.2 dB" points [circle 0.4 0.1 0.2]] \
@@ -289,6 +328,131 @@ test smith-curve-off-chart {a curve with no point inside keeps its key entry and
         [regexp {set title 'it''s off'} $script]
 } -result {1 0 1 1 1 1}
 
+puts "smith.test: the crowded 240 um nfet at 915 MHz, whole and in a window"
+
+# Build the crowded chart of a 240 um nfet at 915 MHz
+proc crowded {} {
+    set curves {}
+    foreach {style label cx cy radius} {
+        noise {NF 0.46 dB} 0.90 0.150 0.079
+        noise {NF 0.71 dB} 0.84 0.145 0.170
+        noise {NF 1.21 dB} 0.75 0.135 0.270
+        noise {NF 2.21 dB} 0.63 0.120 0.364
+        gain {G 22 dB} 0.970 0.210 0.004
+        gain {G 21 dB} 0.960 0.208 0.015
+        gain {G 19 dB} 0.945 0.205 0.033
+        gain {G 16 dB} 0.920 0.200 0.063
+        stability {SSC (stable outside)} 0.947 0.456 0.294
+    } {
+        lappend curves [dict create style $style label $label points [circle $cx $cy $radius 360]]
+    }
+    return [dict create title "nfet_01v8 W = 240 um at 915 MHz" curves $curves \
+        markers [list [dict create label "\u0393_op" point {0.946 0.153}] \
+            [dict create label "S11*" point {0.974 0.211}]]]
+}
+
+set folder [file join $runs crowded]
+file mkdir $folder
+set crowd [crowded]
+set window {centre {0.93 0.2} half 0.12}
+set wholePng [danfit::smith::draw $folder $crowd]
+set wholeBefore [bytes $wholePng]
+set zoomPng [danfit::smith::draw $folder [dict replace $crowd window $window] smith_zoom]
+set wholeScript [text [file join $folder smith.gp]]
+set zoomScript [text [file join $folder smith_zoom.gp]]
+set curveLabels [lmap curve [dict get $crowd curves] {dict get $curve label}]
+
+test smith-window-png {the crowded chart in a window is a PNG of 900 by 900 pixels above 10 kB} -body {
+    lassign [pngSize $zoomPng] signature chunk width height
+    puts "  $zoomPng: [file size $zoomPng] bytes, $chunk $width x $height"
+    list [file tail $zoomPng] $signature $chunk $width $height [expr {[file size $zoomPng] > 10000}] \
+        [file exists [file join $folder smith_zoom.png.partial]]
+} -result {smith_zoom.png 1 IHDR 900 900 1 0}
+
+test smith-stems {draws with the stems smith and smith_zoom into one folder leave both sets of files} -body {
+    set names [lsort [lmap path [glob -directory $folder *] {file tail $path}]]
+    puts "  $names"
+    list $names [lindex [pngSize $wholePng] 0] [expr {[bytes $wholePng] eq $wholeBefore}] \
+        [regexp -line {^set output 'smith.png.partial'$} $wholeScript] \
+        [regexp {'smith.dat' index} $wholeScript] [regexp {smith_zoom} $wholeScript] \
+        [regexp -line {^set output 'smith_zoom.png.partial'$} $zoomScript] \
+        [regexp {'smith_zoom.dat' index} $zoomScript] [regexp {'smith.dat'} $zoomScript]
+} -result {{smith.dat smith.gp smith.png smith_zoom.dat smith_zoom.gp smith_zoom.png} 1 1 1 1 0 1 1 0}
+
+test smith-window-ranges {the ranges of the script are those of the window and the title names the window} -body {
+    lassign [ranges $zoomScript] left right bottom top
+    puts "  x $left..$right, y $bottom..$top"
+    list [expr {abs($left - 0.81) < 1e-9}] [expr {abs($right - 1.05) < 1e-9}] \
+        [expr {abs($bottom - 0.08) < 1e-9}] [expr {abs($top - 0.32) < 1e-9}] \
+        [regexp "set title '[dict get $crowd title] \\(window 0.93\\+0.2j, \u00b10.12\\)'" $zoomScript] \
+        [ranges $wholeScript]
+} -result {1 1 1 1 1 {-1.12 1.12 -1.12 1.12}}
+
+test smith-window-labels-inside {every curve in the window is labelled with a box inside the window} -body {
+    set outside {}
+    set found {}
+    foreach label [placedLabels $zoomScript] {
+        if {[dict get $label text] ni $curveLabels} {
+            continue
+        }
+        lappend found [dict get $label text]
+        lassign [danfit::smith::box $label [expr {0.24 / 2.24}]] left bottom right top
+        if {$left < 0.81 || $right > 1.05 || $bottom < 0.08 || $top > 0.32} {
+            lappend outside [dict get $label text]
+        }
+    }
+    puts "  [llength $found] curve labels: [join $found {, }]"
+    list [lsort $found] $outside [regexp {Outside the window|No room} $zoomScript]
+} -result [list [lsort $curveLabels] {} 0]
+
+test smith-labels-apart-whole {no two label boxes overlap on the whole crowded chart} -body {
+    set labels [placedLabels $wholeScript]
+    set old [list [dict create text "NF 0.71 dB" at {1.0118 -0.3806} justify left offset {0 0} size 10] \
+        [dict create text "NF 0.46 dB" at {0.994 -0.402} justify left offset {0 0} size 10]]
+    set named [lmap label $labels {
+        if {[dict get $label size] != 10} continue
+        dict get $label text
+    }]
+    puts "  [llength $labels] labels, [expr {[llength $labels] - [llength $named]}] of them grid values"
+    list [llength [overlapping $old 2.24]] [lsort $named] [overlapping $labels 2.24] [regexp {No room} $wholeScript]
+} -result [list 1 [lsort [concat $curveLabels [list "\u0393_op" "S11*"]]] {} 0]
+
+test smith-labels-apart-window {no two label boxes overlap in the window centred 0.93+0.2j with half 0.12} -body {
+    set labels [placedLabels $zoomScript]
+    puts "  [llength $labels] labels"
+    list [llength $labels] [overlapping $labels 0.24]
+} -result {11 {}}
+
+test smith-window-outside {a curve and a marker with no point in the window are named in the note} -body {
+    set folder [file join $runs outside]
+    file mkdir $folder
+    set chart [dict replace $crowd window $window]
+    dict lappend chart curves [dict create style noise label "NF 3 dB" points [circle 0.2 0 0.3 360]]
+    dict lappend chart markers [dict create label "50 \u03a9" point {0 0}]
+    set png [danfit::smith::draw $folder $chart]
+    set script [text [file join $folder smith.gp]]
+    set texts [lmap label [placedLabels $script] {dict get $label text}]
+    puts "  [regexp -inline -line {^set label 'Outside.*$} $script]"
+    list [lindex [pngSize $png] 0] \
+        [regexp "set label 'Outside the window, not drawn: NF 3 dB, 50 \u03a9' at screen" $script] \
+        [expr {"NF 3 dB" in $texts}] [expr {"50 \u03a9" in $texts}] [llength $texts]
+} -result {1 1 0 0 11}
+
+test smith-window-grid {grid values are written only where they fall inside the window} -body {
+    set folder [file join $runs grid]
+    file mkdir $folder
+    set chart [dict create window {centre {0 0} half 0.5} \
+        curves [list [dict create style noise label "NF 1 dB" points [circle 0.1 0.1 0.2]]]]
+    danfit::smith::draw $folder $chart
+    set labels [placedLabels [text [file join $folder smith.gp]]]
+    set grid [lmap label $labels {
+        if {[dict get $label size] != 8} continue
+        dict get $label text
+    }]
+    puts "  grid values: $grid"
+    lsort -real $grid
+} -result {0.5 1 2}
+
 puts "smith.test: failures leave a good smith.png in place"
 set folder [file join $runs failures]
 file mkdir $folder
@@ -320,6 +484,24 @@ test smith-infinite-point {a marker at infinity fails} -body {
 test smith-no-curves {a chart without curves fails} -body {
     failedDraw $folder $env(PATH) [dict create title T markers {}]
 } -result {1 1 1 0 {Smith chart has no curves}}
+
+test smith-window-half-zero {a window of half 0 fails} -body {
+    failedDraw $folder $env(PATH) [dict replace $sample window {centre {0.5 0} half 0}]
+} -result {1 1 1 0 {Smith chart window half "0" is not above 0 and at most 1.1}}
+
+test smith-window-half-two {a window of half 2 fails} -body {
+    failedDraw $folder $env(PATH) [dict replace $sample window {centre {0.5 0} half 2}]
+} -result {1 1 1 0 {Smith chart window half "2" is not above 0 and at most 1.1}}
+
+test smith-window-garbled-centre {a window centre that is not a complex number fails} -body {
+    failedDraw $folder $env(PATH) [dict replace $sample window {centre {0.9 +j0.2} half 0.1}]
+} -result {1 1 1 0 {Smith chart window centre "0.9 +j0.2" is not a complex number {re im}}}
+
+test smith-bad-stem {a file stem that is not a plain file name fails} -body {
+    catch {danfit::smith::draw $folder $sample ../smith} message
+    puts "  $message"
+    list [string first \n $message] $message
+} -result {-1 {Smith chart file stem "../smith" is not a plain file name}}
 
 test smith-no-folder {a folder that does not exist fails} -body {
     set missing [file join $runs absent]

@@ -379,12 +379,12 @@ test smith-stems {draws with the stems smith and smith_zoom into one folder leav
         [regexp {'smith_zoom.dat' index} $zoomScript] [regexp {'smith.dat'} $zoomScript]
 } -result {{smith.dat smith.gp smith.png smith_zoom.dat smith_zoom.gp smith_zoom.png} 1 1 1 1 0 1 1 0}
 
-test smith-window-ranges {the ranges of the script are those of the window and the title names the window} -body {
+test smith-window-ranges {the ranges of the script are those of the window and the note names the window} -body {
     lassign [ranges $zoomScript] left right bottom top
     puts "  x $left..$right, y $bottom..$top"
     list [expr {abs($left - 0.81) < 1e-9}] [expr {abs($right - 1.05) < 1e-9}] \
         [expr {abs($bottom - 0.08) < 1e-9}] [expr {abs($top - 0.32) < 1e-9}] \
-        [regexp "set title '[dict get $crowd title] \\(window 0.93\\+0.2j, \u00b10.12\\)'" $zoomScript] \
+        [regexp "set label 'Window 0.93\\+0.2j, \u00b10.12" $zoomScript] \
         [ranges $wholeScript]
 } -result {1 1 1 1 1 {-1.12 1.12 -1.12 1.12}}
 
@@ -432,9 +432,9 @@ test smith-window-outside {a curve and a marker with no point in the window are 
     set png [danfit::smith::draw $folder $chart]
     set script [text [file join $folder smith.gp]]
     set texts [lmap label [placedLabels $script] {dict get $label text}]
-    puts "  [regexp -inline -line {^set label 'Outside.*$} $script]"
+    puts "  [regexp -inline -line {^set label '.*Outside.*$} $script]"
     list [lindex [pngSize $png] 0] \
-        [regexp "set label 'Outside the window, not drawn: NF 3 dB, 50 \u03a9' at screen" $script] \
+        [regexp "Outside the window, not drawn: NF 3 dB, 50 \u03a9' at screen" $script] \
         [expr {"NF 3 dB" in $texts}] [expr {"50 \u03a9" in $texts}] [llength $texts]
 } -result {1 1 0 0 11}
 

@@ -5,7 +5,7 @@ namespace eval ::danfit::corners {
     variable own {corners temps temp jobs out}
 
     # Extraction settings handed on to every run
-    variable passed {device w l nf id vds freq rg check}
+    variable passed {device w l nf id vds freq rg check terminations}
 
     variable defaultOut [file join build danfit corners]
     variable summaryName corners.csv

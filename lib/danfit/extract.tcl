@@ -3,7 +3,7 @@
 namespace eval ::danfit::extract {
     variable defaults {
         device nfet_01v8 w {} l 0.15 nf 1 id {} vds 0.9 freq 915e6
-        corner tt temp 27 rg auto out {} check {} quiet 0
+        corner tt temp 27 rg auto out {} check {} terminations {} quiet 0
     }
 
     # Reference impedance of Gamma and eq. (2.1)
@@ -35,13 +35,7 @@ proc ::danfit::extract::number {text name} {
 # Check and complete the settings of one extraction
 proc ::danfit::extract::settings {options} {
     variable defaults
-    set settings $defaults
-    foreach {key value} $options {
-        if {![dict exists $defaults $key]} {
-            error "unknown setting \"$key\""
-        }
-        dict set settings $key $value
-    }
+    set settings [merged $defaults $options]
     dict with settings {}
 
     ::danfit::kit::device $device subckt
@@ -84,6 +78,9 @@ proc ::danfit::extract::settings {options} {
     } else {
         dict set settings checkPoints {}
     }
+    if {$terminations ne ""} {
+        dict set settings terminations [::danfit::gains::readTerminations $terminations $::danfit::extract::z0]
+    }
     return $settings
 }
 
@@ -102,16 +99,16 @@ proc ::danfit::extract::gateResistance {settings} {
     return $value
 }
 
-# Source impedances of a check file: lines of "name R X" in ohms
-proc ::danfit::extract::readCheck {path} {
-    variable z0
+# Lines of a file of impedances, each a name and count numbers, as lists
+# of line number, name and numbers. Blank lines and # comments are skipped.
+proc ::danfit::extract::records {path kind count} {
     if {![file isfile $path]} {
-        error "no check file $path"
+        error "no $kind file $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set points {}
+    set records {}
     set lineNumber 0
     foreach line [split $text \n] {
         incr lineNumber
@@ -119,11 +116,24 @@ proc ::danfit::extract::readCheck {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]
-            || ![string is double -strict [lindex $line 2]]} {
+        set fields [regexp -all -inline {\S+} $line]
+        set numbers [lrange $fields 1 end]
+        set finite [lmap x $numbers {::danfit::complex::finite $x}]
+        if {[llength $fields] != $count + 1 || 0 in $finite} {
             error "garbled line $lineNumber of $path: \"$line\""
         }
-        lassign $line name resistance reactance
+        lappend records [list $lineNumber [lindex $fields 0] $numbers]
+    }
+    return $records
+}
+
+# Source impedances of a check file: lines of "name R X" in ohms
+proc ::danfit::extract::readCheck {path} {
+    variable z0
+    set points {}
+    foreach record [records $path check 2] {
+        lassign $record lineNumber name numbers
+        lassign $numbers resistance reactance
         if {$resistance <= 0} {
             error "line $lineNumber of $path: R must be positive"
         }
@@ -135,6 +145,34 @@ proc ::danfit::extract::readCheck {path} {
         error "no source impedance in $path"
     }
     return $points
+}
+
+# Settings from defaults and options, failing on an unknown option
+proc ::danfit::extract::merged {defaults options} {
+    set settings $defaults
+    foreach {key value} $options {
+        if {![dict exists $defaults $key]} {
+            error "unknown setting \"$key\""
+        }
+        dict set settings $key $value
+    }
+    return $settings
+}
+
+# Coupling capacitor of 0.1 milliohm at the analysis frequency
+proc ::danfit::extract::coupler {settings} {
+    return [format %.6g [expr {1 / (2 * acos(-1) * [dict get $settings freq] * 1e-4)}]]
+}
+
+# Drain bias, negative for a pfet
+proc ::danfit::extract::drain {settings} {
+    return [format %.6g [expr {[dict get $settings sign] * [dict get $settings vds]}]]
+}
+
+# Subcircuit and size of the device on an instance line
+proc ::danfit::extract::device {settings} {
+    dict with settings {}
+    return [format "%s w=%.6g l=%.6g nf=%d" [::danfit::kit::device $device subckt] $w $l $nf]
 }
 
 # Variants of the gate: intrinsic, and with the drawn gate resistance
@@ -154,10 +192,9 @@ proc ::danfit::extract::variants {settings} {
 # ngspice's noise solve ill-conditioned (7e-4 dB of fit residual at M1).
 proc ::danfit::extract::netlist {settings} {
     dict with settings {}
-    set coupler [format %.6g [expr {1 / (2 * acos(-1) * $freq * 1e-4)}]]
-    set subckt [::danfit::kit::device $device subckt]
-    set size [format "w=%.6g l=%.6g nf=%d" $w $l $nf]
-    set drain [format %.6g [expr {$sign * $vds}]]
+    set coupler [coupler $settings]
+    set drain [drain $settings]
+    set instance [device $settings]
     lappend lines \
         [format "danfit extraction: %s W %g um L %g um nf %d, I_D %g A, %s, %g C" \
             $device $w $l $nf $id $corner $temp] \
@@ -177,7 +214,7 @@ proc ::danfit::extract::netlist {settings} {
         lappend lines \
             "Lg$s gbias g$s 1" \
             "Ld$s $supply d$s 1" \
-            "Xdut$s d$s g$s 0 0 $subckt $size"
+            "Xdut$s d$s g$s 0 0 $instance"
         if {$variant eq "intrinsic"} {
             lappend lines "Cin$s in$s g$s $coupler"
         } else {
@@ -198,7 +235,7 @@ proc ::danfit::extract::netlist {settings} {
         "Vdsp dspbias 0 $drain" \
         "Lgsp gbias gsp 1" \
         "Ldsp dspbias dsp 1" \
-        "Xsp dsp gsp 0 0 $subckt $size"
+        "Xsp dsp gsp 0 0 $instance"
     if {$resistance > 0} {
         lappend lines "Rgsp gspx gsp [format %.12g $resistance]" "Cp1 p1 gspx $coupler"
     } else {
@@ -208,6 +245,9 @@ proc ::danfit::extract::netlist {settings} {
         "Cp2 p2 dsp $coupler" \
         "Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50" \
         "Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50"
+    if {[dict get $settings terminations] ne ""} {
+        lappend lines {*}[::danfit::gains::netlist $settings]
+    }
     return [join $lines \n]
 }
 
@@ -227,8 +267,11 @@ proc ::danfit::extract::deck {settings} {
                 [::danfit::grid::direct $settings $variant $admittances]
         }
     }
-    lappend lines "" "* S-parameters" [::danfit::sparam::control $settings sp] \
-        "" "echo \"danfit_done = 1\"" ".endc" ".end" ""
+    lappend lines "" "* S-parameters" [::danfit::sparam::control $settings sp]
+    if {[dict get $settings terminations] ne ""} {
+        lappend lines "" "* Terminated copies" [::danfit::gains::control $settings]
+    }
+    lappend lines "" "echo \"danfit_done = 1\"" ".endc" ".end" ""
     return [join $lines \n]
 }
 
@@ -264,7 +307,17 @@ proc ::danfit::extract::run {options} {
             dict set result $variant check [check $reference [dict get $settings checkPoints] $direct]
         }
     }
-    dict set result sparam [::danfit::sparam::read $values sp]
+    variable z0
+    say $settings "reading the S-parameters and gains"
+    dict set result sparam [::danfit::sparam::read $values sp $z0]
+    set s [dict get $result sparam s]
+    set parameters [dict get $result [reported $result] reference]
+    dict set result gains [::danfit::gains::summary $s $parameters $z0]
+    set pairs [dict get $settings terminations]
+    if {[llength $pairs]} {
+        set voltages [::danfit::gains::readAc $values [llength $pairs]]
+        dict set result terminations [::danfit::gains::check $s $parameters $pairs $voltages $z0]
+    }
     if {[::danfit::session::get $values danfit_done] != 1} {
         error "ngspice stopped before the end of the deck"
     }

@@ -4,6 +4,8 @@ namespace eval ::danfit::report {
     variable resultsName results.csv
     variable gridName grid.csv
     variable checkName check.csv
+    variable sparamName sparam.csv
+    variable gainsName gains.csv
 
     # Columns of results.csv
     variable columns {
@@ -13,6 +15,18 @@ namespace eval ::danfit::report {
         gamma_op_mag gamma_op_deg gn1_s ggamma_s bgamma_s
         residual_db residual_max_db bspread_s
         spice_nfmin_db spice_rn_ohm spice_nf50_db
+        k delta_mag u gmax_db gmax_kind
+    }
+
+    # Columns of gains.csv
+    variable gainColumns {
+        case equation defined z1_r z1_x z2_r z2_x gamma1_re gamma1_im gamma2_re gamma2_im
+        gamma_in_mag gamma_out_mag stable unilateral_db exact_db ac_db error_db nf_db u note
+    }
+
+    # Cases of the summary, with the equations that give them
+    variable cases {
+        fifty 2-3 gain_match {2.8 2.9} noise_match {2.10 2.11}
     }
 }
 
@@ -33,10 +47,14 @@ proc ::danfit::report::row {result gate method} {
     set uncorrelated [::danfit::fit::uncorrelated $parameters]
 
     # The .sp copy carries only the reported gate
-    set spice [list "" "" ""]
+    set spice [lrepeat 8 ""]
     if {$gate eq [::danfit::extract::reported $result]} {
         set sparam [dict get $result sparam]
-        set spice [list [dict get $sparam spice_nfmin] [dict get $sparam spice_rn] [dict get $sparam spice_nf]]
+        set gains [dict get $result gains]
+        set spice [list [dict get $sparam spice_nfmin] [dict get $sparam spice_rn] \
+            [dict get $sparam spice_nf] [dict get $gains k] [dict get $gains delta] \
+            [dict get $gains u] [::danfit::gains::decibels [dict get $gains maximum gain]] \
+            [dict get $gains maximum kind]]
     }
     lassign [gammaOp $parameters] magnitude angle
     set bspread ""
@@ -60,6 +78,11 @@ proc ::danfit::report::row {result gate method} {
 
 # A list as one CSV line
 proc ::danfit::report::csvLine {fields} {
+    foreach field $fields {
+        if {[regexp {[,\n\r]} $field]} {
+            error "a CSV field holds a comma or a line break: \"$field\""
+        }
+    }
     return [join [lmap field $fields {
         if {[string is double -strict $field]} {format %.10g $field} else {set field}
     }] ,]
@@ -70,6 +93,8 @@ proc ::danfit::report::write {folder result} {
     variable resultsName
     variable gridName
     variable checkName
+    variable sparamName
+    variable gainsName
     variable columns
 
     set lines [list [join $columns ,]]
@@ -99,6 +124,9 @@ proc ::danfit::report::write {folder result} {
     }
     writeFile [file join $folder $gridName] $lines
 
+    writeFile [file join $folder $sparamName] [sparamLines [dict get $result sparam]]
+    writeFile [file join $folder $gainsName] [gainLines $result]
+
     set gate [::danfit::extract::reported $result]
     if {[dict exists $result $gate check]} {
         set lines [list "name,r_ohm,x_ohm,gamma_re,gamma_im,f_direct,f_predicted,error_db"]
@@ -109,6 +137,80 @@ proc ::danfit::report::write {folder result} {
         }
         writeFile [file join $folder $checkName] $lines
     }
+}
+
+# Rows of sparam.csv: every element of S, Y and Z from ngspice and of ABCD
+proc ::danfit::report::sparamLines {sparam} {
+    set lines [list "matrix,element,re,im,mag,deg"]
+    foreach {matrix names} {s {11 12 21 22} y {11 12 21 22} z {11 12 21 22} abcd {a b c d}} {
+        foreach name $names value [dict get $sparam $matrix] {
+            lappend lines [csvLine [list $matrix $name {*}$value {*}[polar $value]]]
+        }
+    }
+    return $lines
+}
+
+# Magnitude and angle in degrees
+proc ::danfit::report::polar {z} {
+    return [list [::danfit::complex::abs $z] [expr {[::danfit::complex::arg $z] * 180 / acos(-1)}]]
+}
+
+# One row of gains.csv
+proc ::danfit::report::gainRow {name equation case u} {
+    set fields [dict create case $name equation $equation defined 1 u $u]
+    if {![dict get $case defined]} {
+        dict set fields defined 0
+        dict set fields note [dict get $case reason]
+    } else {
+        foreach port {1 2} {
+            if {[dict exists $case z$port]} {
+                lassign [dict get $case z$port] r x
+                dict set fields z${port}_r $r
+                dict set fields z${port}_x $x
+            }
+            lassign [dict get $case gamma$port] re im
+            dict set fields gamma${port}_re $re
+            dict set fields gamma${port}_im $im
+        }
+        dict set fields gamma_in_mag [dict get $case gamma_in]
+        dict set fields gamma_out_mag [dict get $case gamma_out]
+        dict set fields stable [dict get $case stable]
+        dict set fields unilateral_db [::danfit::gains::decibels [dict get $case unilateral]]
+        dict set fields exact_db [::danfit::gains::decibels [dict get $case exact]]
+        dict set fields nf_db [::danfit::fit::decibels [dict get $case factor]]
+        if {[dict exists $case ac]} {
+            dict set fields ac_db [::danfit::gains::decibels [dict get $case ac]]
+        }
+        if {[dict exists $case error_db]} {
+            dict set fields error_db [dict get $case error_db]
+        }
+        if {![dict get $case stable]} {
+            dict set fields note "unstable (no gain)"
+        }
+    }
+    variable gainColumns
+    return [csvLine [lmap column $gainColumns {
+        if {[dict exists $fields $column]} {dict get $fields $column} else {list}
+    }]]
+}
+
+# Rows of gains.csv: the three cases, then each pair of terminations
+proc ::danfit::report::gainLines {result} {
+    variable gainColumns
+    variable cases
+    set gains [dict get $result gains]
+    set u [dict get $gains u]
+    set lines [list [join $gainColumns ,]]
+    foreach {name equation} $cases {
+        lappend lines [gainRow $name $equation [dict get $gains $name] $u]
+    }
+    if {[dict exists $result terminations]} {
+        foreach row [dict get $result terminations] {
+            lappend lines [gainRow [dict get $row name] "2-3 against .ac" \
+                [dict merge {defined 1} $row] $u]
+        }
+    }
+    return $lines
 }
 
 proc ::danfit::report::writeFile {path lines} {
@@ -172,6 +274,7 @@ proc ::danfit::report::table {result} {
             [::danfit::fit::decibels $at50]] \
         "ngspice's .sp noise leaves out the model's flicker noise and is referred to the circuit" \
         "temperature, not to 290 K, so its figures lie below the .noise extraction."
+    lappend lines "" {*}[gainTable $result]
     if {[dict exists $result $gate check]} {
         lappend lines "" [format "check at %d source impedances, %s gate, eq. (2.1) against direct .noise" \
             [llength [dict get $result $gate check]] $gate]
@@ -185,4 +288,95 @@ proc ::danfit::report::table {result} {
         }
     }
     return [join $lines \n]
+}
+
+# A reflection as magnitude and angle columns
+proc ::danfit::report::reflection {gamma} {
+    lassign [polar $gamma] magnitude angle
+    return [format "%7.4f %7.2f" $magnitude $angle]
+}
+
+# A gain in dB, or the word unstable
+proc ::danfit::report::gainText {case key} {
+    if {![dict get $case stable]} {
+        return unstable
+    }
+    return [format %.2f [::danfit::gains::decibels [dict get $case $key]]]
+}
+
+# One line of the gains table
+proc ::danfit::report::gainCase {label case} {
+    if {![dict get $case defined]} {
+        return [format "%-13s not defined, because %s" $label [dict get $case reason]]
+    }
+    return [format "%-13s %s %s %10.4f %11.4f %8s %8s %8.3f" $label \
+        [reflection [dict get $case gamma1]] [reflection [dict get $case gamma2]] \
+        [dict get $case gamma_in] [dict get $case gamma_out] \
+        [gainText $case unilateral] [gainText $case exact] \
+        [::danfit::fit::decibels [dict get $case factor]]]
+}
+
+# The S-parameters and gains of the reported gate
+proc ::danfit::report::gainTable {result} {
+    set settings [dict get $result settings]
+    set sparam [dict get $result sparam]
+    set gains [dict get $result gains]
+    set gate [::danfit::extract::reported $result]
+    lappend lines [format "S-parameters of the %s gate at %g MHz, 50 ohm" \
+        $gate [expr {[dict get $settings freq] / 1e6}]]
+    lappend lines [format "%-13s %-15s %-15s %-15s %-15s" "" S11 S21 S12 S22]
+    lassign [dict get $sparam s] s11 s12 s21 s22
+    lappend lines [format "%-13s %s %s %s %s" "mag, deg" \
+        {*}[lmap z [list $s11 $s21 $s12 $s22] {reflection $z}]]
+
+    # Stability and the largest gain
+    set k [dict get $gains k]
+    set maximum [dict get $gains maximum]
+    set stability [expr {$k > 1 && [dict get $gains delta] < 1
+        ? "unconditionally stable" : "not unconditionally stable"}]
+    lappend lines [format "K %.4g and |Delta| %.4g, so the device is %s." \
+        $k [dict get $gains delta] $stability]
+    switch -- [dict get $maximum kind] {
+        available {lappend lines [format "Its maximum available gain is %.2f dB." \
+            [::danfit::gains::decibels [dict get $maximum gain]]]}
+        stable {lappend lines [format "Its maximum stable gain |S21/S12| is %.2f dB." \
+            [::danfit::gains::decibels [dict get $maximum gain]]]}
+    }
+    set u [dict get $gains u]
+    if {$u eq ""} {
+        lappend lines "U is not defined, because |S11| or |S22| is not below 1."
+    } elseif {[dict get $gains bounds] eq ""} {
+        lappend lines [format "U is %.4g, which puts no bound on how far (2-4) lies from (2-3)." $u]
+    } else {
+        lappend lines [format "U is %.4g, so (2-3) lies between %+.3f and %+.3f dB from (2-4)." \
+            $u {*}[dict get $gains bounds]]
+    }
+
+    # Cases and terminations
+    lappend lines "" [format "%-13s %-15s %-15s %10s %11s %8s %8s %8s" \
+        case Gamma_1 Gamma_2 |Gamma_in| |Gamma_out| (2-4) (2-3) NF]
+    lappend lines [format "%-13s %-15s %-15s %10s %11s %8s %8s %8s" \
+        "" "mag, deg" "mag, deg" "" "" dB dB dB]
+    foreach {label name} {"50 ohm" fifty "gain match" gain_match "noise match" noise_match} {
+        lappend lines [gainCase $label [dict get $gains $name]]
+    }
+    if {[dict exists $result terminations]} {
+        lappend lines "" "terminations, (2-3) against a terminated .ac run"
+        lappend lines [format "%-13s %-17s %-17s %10s %11s %8s %8s %8s %9s" \
+            name "Z_1 ohm" "Z_2 ohm" |Gamma_in| |Gamma_out| (2-3) .ac error NF]
+        foreach row [dict get $result terminations] {
+            set ac unstable
+            set error ""
+            if {[dict get $row stable]} {
+                set ac [format %.2f [::danfit::gains::decibels [dict get $row ac]]]
+                set error [format %+.2e [dict get $row error_db]]
+            }
+            lappend lines [format "%-13s %8.2f%+8.2fj %8.2f%+8.2fj %10.4f %11.4f %8s %8s %9s %8.3f" \
+                [dict get $row name] {*}[dict get $row z1] {*}[dict get $row z2] \
+                [dict get $row gamma_in] [dict get $row gamma_out] [gainText $row exact] \
+                $ac $error \
+                [::danfit::fit::decibels [dict get $row factor]]]
+        }
+    }
+    return $lines
 }

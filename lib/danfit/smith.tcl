@@ -500,10 +500,10 @@ proc ::danfit::smith::script {chart layers view stem} {
     set frame [list [expr {$left - $spill}] $bottom [expr {$right + $spill}] $top]
     set where chart
 
-    # Frame a window and say in the title where it lies
+    # Frame a window and say in the notes where it lies
+    set notes {}
     if {[dict get $view zoomed]} {
-        set window [format "window %.3g%+.3gj, \u00b1%.3g" {*}[dict get $view centre] [dict get $view half]]
-        set title [expr {$title eq "" ? [string totitle $window] : "$title ($window)"}]
+        lappend notes [format "Window %.3g%+.3gj, \u00b1%.3g" {*}[dict get $view centre] [dict get $view half]]
         set border "set border 15 lw 1 lc rgb '#606060'"
         set frame [list $left $bottom $right $top]
         set where window
@@ -529,7 +529,6 @@ proc ::danfit::smith::script {chart layers view stem} {
     }
 
     # Name what is not drawn and the labels that found no room in a note
-    set notes {}
     set hidden [concat {*}[lmap layer $layers {dict get $layer hidden}]]
     if {[llength $hidden]} {
         lappend notes "Outside the $where, not drawn: [join $hidden {, }]"

@@ -14,9 +14,11 @@ layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna/lna.tcl < /dev/null
 
-# Extract the noise parameters of M1 into build/danfit/m1
+# Extract the noise parameters and gains of M1 into build/danfit/m1, and
+# draw its circles on a Smith chart there
 extract:
 	tclsh bin/danfit extract $(EXTRACT) -out build/danfit/m1
+	tclsh bin/danfit circles -from build/danfit/m1
 
 test:
 	tclsh tests/all.tcl

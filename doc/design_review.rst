@@ -84,8 +84,11 @@ CI. An open row names what is still missing.
      - moderate
      - U, abs(Gamma_in), abs(Gamma_out) and the exact (2-3) value beside
        every unilateral figure, and no gain for an unstable termination.
-     - gains test on a device with K below 1
-     - open, no gains yet
+     - ``gains-k-below-1`` and ``gains-unstable`` in tests/gains.test (a
+       small S matrix with K of -0.363), and ``gainproof-k-below-1`` in
+       tests/gainproof.test (M1 at tt, K 0.030, the noise match unstable
+       with abs(Gamma_in) 1.03)
+     - covered
    * - 9
      - The mismatch reserve does not cover 40 samples of a small mirror.
      - serious

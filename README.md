@@ -11,7 +11,7 @@ apt-get install -y tcllib gnuplot-nox && make
 make test
 ```
 
-The first installs the Debian packages that the project uses, draws the layout (`make layout`, which writes build/gds/lna.gds), extracts the noise parameters of the block's input nfet M1 (`make extract`, described below) and signs the block off (`make signoff`). The second runs every tcltest file through tests/all.tcl.
+The first installs the Debian packages that the project uses, draws the layout (`make layout`, which writes build/gds/lna.gds), extracts the noise parameters and gains of the block's input nfet M1 and draws its Smith chart (`make extract`, described below) and signs the block off (`make signoff`). The second runs every tcltest file through tests/all.tcl.
 
 The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`. The project needs `signoff`, the sign-off tool of this workplace, which runs the kit's DRC and LVS, extracts the layout with Magic's RC extraction (`parasitics = "rc"` in signoff/lna.toml), runs the benches on the extracted netlist at every corner and over 40 mismatch samples, and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, and it is not a sign-off.
 
@@ -30,7 +30,7 @@ The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and th
 | tests/ | tcltest files, the runner all.tcl, tests/cases/ for inputs written here |
 | doc/ | Design notes of the block and the design review table |
 
-## Noise parameters with danfit extract
+## Noise parameters and gains with danfit
 
 `danfit extract` biases one nfet_01v8 or pfet_01v8 of the kit at a drain current that you give, sweeps the source admittance seen by its gate with `.noise`, and fits the noise parameters F_op, R_n and Y_op = G_op + jB_op by the method of Chapter 2, Low-Noise Amplifiers, section 2.1. `make extract` runs it for M1 at its own bias in the block:
 
@@ -71,6 +71,7 @@ The options are listed below. Widths and lengths are in micrometres, and every v
 | -corner, -temp | tt, 27 | Process corner of the combined library (tt, ss, ff, sf, fs) and temperature in C |
 | -rg | auto | Gate resistance of the drawn fingers in ohms. auto takes Magic's poly sheet resistance times W_f/L, a third of it for fingers contacted at one end, over the finger count. 0 leaves it out |
 | -check | none | A file of source impedances (lines of name, R and X in ohms) at which F is run directly and predicted by eq. (2.1) |
+| -terminations | none | A file of source and load impedances (lines of name, R_1, X_1, R_2 and X_2 in ohms) at which the gain is run in a terminated `.ac` and given by (2-3) |
 | -out | build/danfit/DEVICE_CORNER_TEMPC | Run folder |
 
 ### How a run works
@@ -87,7 +88,7 @@ The uncorrelated form of the feedback paper, section 3 (R_n, G_n1 and Y_gamma = 
 
 ngspice's own NFmin, Rn and NF at 50 ohm from `.sp` are printed for information only. They leave out the model's flicker noise and are referred to the circuit temperature, so they lie below the extraction. For M1 above, NF at 50 ohm is 2.83 dB from `.sp` against 3.33 dB from `.noise`.
 
-The run writes extract.sp, ngspice.log and ngspice.err, results.csv (one row for each gate variant and fit), grid.csv (every grid point) and, with -check, check.csv into a folder named DIR.partial, and renames it to DIR only after the last stage. A run that fails leaves its DIR.partial with the deck and the logs, and no result file.
+The run writes extract.sp, ngspice.log and ngspice.err, results.csv (one row for each gate variant and fit), grid.csv (every grid point), sparam.csv (S, Y, Z and ABCD), gains.csv (the gain cases and the terminations) and, with -check, check.csv into a folder named DIR.partial, and renames it to DIR only after the last stage. A run that fails leaves its DIR.partial with the deck and the logs, and no result file.
 
 ### Over corners
 
@@ -96,6 +97,57 @@ The run writes extract.sp, ngspice.log and ngspice.err, results.csv (one row for
 ### The held-out proof
 
 tests/heldout.test extracts M1 at the size in cells/lna/sizes.spice and at the mirror's current (100 uA times the width ratio of M2 to MBp), with V_DS at its own V_GS of 0.74 V because R_f ties its drain to its gate. It runs F directly at the 12 source impedances of tests/cases/heldout/m1.txt, which lie off every grid point and of which nine have |Im Gamma_s| of 0.3 or more, and compares them with eq. (2.1) in its standard form (F_op and |Gamma_op| squared, where the chapter's printing shows F_0 and |Gamma_0P|). The proof holds when every point lies within 0.25 dB. The planted fault tests/faults/conjugate_gamma1.patch conjugates Gamma_1 in eq. (2.1), and its [[fault]] entry in signoff/lna.toml runs this test.
+
+### S-parameters and gains
+
+Every run also places a copy of the device, with the gate that danfit reports, between two 50 ohm ports and runs `.sp` at the analysis frequency in the same ngspice session. ngspice's S, Y and Z go into sparam.csv beside the ABCD matrix converted from S. The run fails if ngspice's Y or Z differ from those converted from its S by more than 1e-6, because the ports or their reference would then not be what danfit wrote.
+
+From S, danfit gives Rollett's stability factor K and |Delta|, the maximum available gain where K > 1 and |Delta| < 1 or else the maximum stable gain |S21/S12|, the unilateral figure of merit U, and three cases of Chapter 2, Low-Noise Amplifiers, sections 2.1 and 2.3.
+
+| Case | Gamma_1 | Gamma_2 | Equations |
+|---|---|---|---|
+| 50 ohm | 0 | 0 | (2-3), (2-4) and eq. (2.1) |
+| Gain match | S11* | S22* | (2.8) and (2.9) |
+| Noise match | Gamma_op | S22* | (2.10) and (2.11) |
+
+Each case is printed with |Gamma_in|, |Gamma_out|, the unilateral gain (2-4), the exact power gain (2-3) and the NF at its source. A pair of terminations that makes |Gamma_in| or |Gamma_out| 1 or more is marked unstable and has no gain, unilateral or exact. Where K < 1 the gain match is not defined, and no number is given for it. U bounds the unilateral error only when it lies below 1, where (2-3) lies between 1/(1 + U)^2 and 1/(1 - U)^2 times (2-4), and the table says so.
+
+For M1 above, the same `make extract` run printed this part of the table:
+
+```
+S-parameters of the drawn gate at 915 MHz, 50 ohm
+              S11             S21             S12             S22
+mag, deg       0.9965  -12.21  2.7927  170.95  0.0310   82.21  0.8369   -6.37
+K 0.03028 and |Delta| 0.8358, so the device is not unconditionally stable.
+Its maximum stable gain |S21/S12| is 19.55 dB.
+U is 34.16, which puts no bound on how far (2-4) lies from (2-3).
+
+case          Gamma_1         Gamma_2         |Gamma_in| |Gamma_out|    (2-4)    (2-3)       NF
+              mag, deg        mag, deg                                     dB       dB       dB
+50 ohm         0.0000    0.00  0.0000    0.00     0.9965      0.8369     8.92     8.92    3.330
+gain match    not defined, because K 0.03028 is below 1
+noise match    0.9586    9.19  0.8369    6.37     1.0324      0.8067 unstable unstable    0.211
+```
+
+M1 is far from unconditionally stable at 915 MHz, and U is much larger than 1, so the unilateral figures say nothing about the exact gain. The noise match puts S22* on the output, which makes |Gamma_in| 1.03, so that pair is unstable and has neither a unilateral nor an exact gain.
+
+With `-terminations FILE`, the deck also holds one copy of the device for each pair of the file, driven by a source of 1 V EMF through Z_1 and loaded by Z_2, both built from an ideal resistor and an ideal inductor or capacitor. The nodes between a coupler and a series capacitor are held at DC through 1 H chokes. One `.ac` run at the analysis frequency gives the load voltage V_L, and the gain 4 Re(Z_1) Re(1/Z_2) |V_L|^2 / |E|^2 is printed beside (2-3) from S with the difference in dB. An unstable pair is not compared.
+
+### Circles and the Smith chart
+
+`danfit circles -from DIR` reads results.csv and sparam.csv of an extraction and draws the circles in the plane of Gamma_1 against 50 ohm. `make extract` runs it on build/danfit/m1.
+
+| Circle | Drawn for | From |
+|---|---|---|
+| Constant NF | each step of -noise in dB above NF_op (default 0.25, 0.5, 1 and 2) | the noise parameters, centre Gamma_op/(1 + N) and radius sqrt(N (N + 1 - abs(Gamma_op)^2))/(1 + N) with N = (F - F_op) abs(1 + Gamma_op)^2 / (4 R_n/Z_0) |
+| Constant unilateral G | each step of -gain in dB below the maximum of (2-4) (default 1, 3, 6 and 10) | (2-4) with Gamma_2 = S22*, as in Fig. 2.3 |
+| Source stability | once | the Gamma_1 where abs(Gamma_out) = 1, with the side where it is below 1 |
+
+The command writes circles.csv (centre, radius, and for each G circle abs(Gamma_in) with Gamma_2 = S22*, the largest abs(Gamma_out) along it, the share of its points that are stable and the range of (2-3) over those points) and the chart smith.png with Gamma_op, S11* and the 50 ohm centre marked. Because the items of a large device crowd near the rim, smith_zoom.png shows the same chart in a square window around them. The chart of M1 is build/danfit/m1/smith.png, and for that run it shows the following. The four NF circles close in on Gamma_op (0.959 at 9.2 degrees) near the rim, and the four G circles shrink onto S11* (0.996 at 12.2 degrees). The source stability circle (centre 0.947+0.456j, radius 0.294) holds S11* and every G circle, and inside it |Gamma_out| exceeds 1. Gamma_op lies just outside it, where |Gamma_out| is 0.81, but the smallest NF circle crosses into it (the largest |Gamma_out| on that circle is 3.07). Every G circle has |Gamma_in| 1.03 with Gamma_2 = S22*, so none of its points is a stable termination, and circles.csv says so.
+
+### The gain proof
+
+tests/gainproof.test extracts M1 at the bias of the held-out proof with the terminations of tests/cases/gains/m1.txt. The source of the first pair is 1/Y_op of M1 with a load of 30 - j40 ohm (Gamma_2 = -0.5j), and three more pairs are resistive, capacitive and mixed. The last pair puts S22* on the output of the noise match and must come out unstable. The proof holds when (2-3) from `.sp` lies within 0.3 dB of the terminated `.ac` run at every stable pair. In the `tclsh tests/gainproof.test` run of this section's commit, the largest difference was -7.0e-7 dB, at the pair whose source is Gamma_op, and the pair with S22* on the output came out unstable with |Gamma_in| 1.03. The test also swaps the ports of S, and the proof must then fail. It did, with two pairs left stable and the worst 40 dB off.
 
 ## The block
 

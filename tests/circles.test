@@ -111,6 +111,22 @@ test circles-gain-above {a G above the maximum of (2-4) fails} -body {
     danfit::circles::gain $device 7.0
 } -returnCodes error -match glob -result {circles::gain: G 8.451 dB lies above the unilateral maximum 8.027 dB}
 
+test circles-out-share {the share of a circle where |Gamma_out| is below 1, by a count of its points} -body {
+    # On the risky device, |Gamma_out| = 0.8 + 0.6 Gamma_1 / (1 - 0.9 Gamma_1) for real
+    # Gamma_1, which is 1 at Gamma_1 = 0.2 / 0.78. A circle of radius 0.5 about 0
+    # therefore has some points on each side.
+    set points [danfit::circles::points [dict create centre {0 0} radius 0.5] 72]
+    set count 0
+    foreach point [lrange $points 0 end-1] {
+        if {[danfit::complex::abs [danfit::gains::gammaOut $risky $point]] < 1} {
+            incr count
+        }
+    }
+    set along [danfit::circles::along $risky $points {0 0}]
+    puts [format "  %d of 72 points below 1, share %.4f" $count [dict get $along out_share]]
+    list [expr {$count > 0 && $count < 72}] [expr {[dict get $along out_share] == $count / 72.0}]
+} -result {1 1}
+
 test circles-edges {F just above F_op and G just below the maximum give circles, and just past fails} -body {
     set maximum [danfit::circles::unilateralMaximum $device]
     list [expr {[dict get [danfit::circles::noise $noisy 1.5000001] radius] < 1e-3}] \
@@ -128,8 +144,8 @@ test circles-along-order {the exact gain along a circle has the same least and g
         [expr {[dict get $forward exact_min] == [dict get $backward exact_min]}] \
         [expr {[dict get $forward exact_max] == [dict get $backward exact_max]}] \
         [expr {[dict get $forward gamma_out_max] == [dict get $backward gamma_out_max]}] \
-        [dict get $forward stable_share]
-} -result {1 1 1 1 1.0}
+        [dict get $forward out_share] [dict get $forward stable_share]
+} -result {1 1 1 1 1.0 1.0}
 
 test circles-window {the zoomed window holds Gamma_op and S11* and does not hang on the order of the circles} -body {
     set run [danfit::circles::readRun $cases]

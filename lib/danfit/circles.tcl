@@ -8,7 +8,7 @@ namespace eval ::danfit::circles {
     variable circlesName circles.csv
     variable columns {
         kind level_db centre_re centre_im radius gamma_in_mag gamma_out_max
-        stable_share exact_min_db exact_max_db u note
+        out_share stable_share exact_min_db exact_max_db u note
     }
 }
 
@@ -88,6 +88,7 @@ proc ::danfit::circles::points {circle count} {
 proc ::danfit::circles::along {s points gamma2} {
     set gammaIn [abs [::danfit::gains::gammaIn $s $gamma2]]
     set outMax 0
+    set outBelow 0
     set stable 0
     set passive 0
     set exact {}
@@ -98,12 +99,16 @@ proc ::danfit::circles::along {s points gamma2} {
         incr passive
         set at [::danfit::gains::at $s $point $gamma2]
         set outMax [expr {max($outMax, [dict get $at gamma_out])}]
+        if {[dict get $at gamma_out] < 1} {
+            incr outBelow
+        }
         if {[dict get $at stable]} {
             incr stable
             lappend exact [::danfit::gains::decibels [dict get $at exact]]
         }
     }
     set result [dict create gamma_in $gammaIn gamma_out_max $outMax \
+        out_share [expr {$passive ? double($outBelow) / $passive : 0.0}] \
         stable_share [expr {$passive ? double($stable) / $passive : 0.0}] exact_min "" exact_max ""]
     if {[llength $exact]} {
         dict set result exact_min [tcl::mathfunc::min {*}$exact]
@@ -259,7 +264,7 @@ proc ::danfit::circles::build {run settings} {
         set points [points $circle $count]
         set along [along $s $points $load]
         lappend circles [dict merge $circle [dict create kind noise level $level points $points \
-            gamma_out_max [dict get $along gamma_out_max] \
+            gamma_out_max [dict get $along gamma_out_max] out_share [dict get $along out_share] \
             label [format "NF %.2f dB" $level]]]
     }
 
@@ -289,7 +294,7 @@ proc ::danfit::circles::write {folder circles} {
         set fields [dict create kind [dict get $circle kind] level_db [dict get $circle level] \
             centre_re $x centre_im $y radius [dict get $circle radius]]
         foreach {column key} {gamma_in_mag gamma_in gamma_out_max gamma_out_max
-                stable_share stable_share exact_min_db exact_min exact_max_db exact_max u u note note} {
+                out_share out_share stable_share stable_share exact_min_db exact_min exact_max_db exact_max u u note note} {
             if {[dict exists $circle $key]} {
                 dict set fields $column [dict get $circle $key]
             }
@@ -396,15 +401,23 @@ proc ::danfit::circles::run {options} {
 
 # The terminal table of the circles
 proc ::danfit::circles::table {result} {
-    lappend lines [format "%-10s %9s %9s %9s %8s %10s %11s %8s %17s" \
-        kind level "centre re" "centre im" radius |Gamma_in| |Gamma_out| stable "(2-3) along"]
-    lappend lines [format "%-10s %9s %9s %9s %8s %10s %11s %8s %17s" "" dB "" "" "" "" max share dB]
+    lappend lines [format "%-10s %9s %9s %9s %8s %10s %11s %11s %8s %17s" \
+        kind level "centre re" "centre im" radius |Gamma_in| |Gamma_out| |Gamma_out| stable "(2-3) along"]
+    lappend lines [format "%-10s %9s %9s %9s %8s %10s %11s %11s %8s %17s" \
+        "" dB "" "" "" "" max "share < 1" share dB]
     foreach circle [dict get $result circles] {
         set level [dict get $circle level]
-        set fields [list [dict get $circle kind] [expr {$level eq "" ? "" : [format %.3f $level]}] \
+        if {$level ne ""} {
+            set level [format %.3f $level]
+        }
+        set fields [list [dict get $circle kind] $level \
             {*}[lmap x [dict get $circle centre] {format %.4f $x}] [format %.4f [dict get $circle radius]]]
-        foreach key {gamma_in gamma_out_max stable_share} {
-            lappend fields [expr {[dict exists $circle $key] ? [format %.4f [dict get $circle $key]] : ""}]
+        foreach key {gamma_in gamma_out_max out_share stable_share} {
+            if {[dict exists $circle $key]} {
+                lappend fields [format %.4f [dict get $circle $key]]
+            } else {
+                lappend fields ""
+            }
         }
         set range ""
         if {[dict exists $circle exact_min] && [dict get $circle exact_min] ne ""} {
@@ -414,7 +427,7 @@ proc ::danfit::circles::table {result} {
         } elseif {[dict get $circle kind] eq "stability"} {
             set range "stable [dict get [stability [dict get $result run s]] stable]"
         }
-        lappend lines [format "%-10s %9s %9s %9s %8s %10s %11s %8s %17s" {*}$fields $range]
+        lappend lines [format "%-10s %9s %9s %9s %8s %10s %11s %11s %8s %17s" {*}$fields $range]
     }
     lappend lines "" "circles in [dict get $result csv]" \
         "Smith chart in [dict get $result png], and zoomed in [dict get $result zoom]"

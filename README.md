@@ -143,7 +143,7 @@ With `-terminations FILE`, the deck also holds one copy of the device for each p
 | Constant unilateral G | each step of -gain in dB below the maximum of (2-4) (default 1, 3, 6 and 10) | (2-4) with Gamma_2 = S22*, as in Fig. 2.3 |
 | Source stability | once | the Gamma_1 where abs(Gamma_out) = 1, with the side where it is below 1 |
 
-The command writes circles.csv (centre, radius, and for each G circle abs(Gamma_in) with Gamma_2 = S22*, the largest abs(Gamma_out) along it, the share of its points that are stable and the range of (2-3) over those points) and the chart smith.png with Gamma_op, S11* and the 50 ohm centre marked. Because the items of a large device crowd near the rim, smith_zoom.png shows the same chart in a square window around them. The chart of M1 is build/danfit/m1/smith.png, and for that run it shows the following. The four NF circles close in on Gamma_op (0.959 at 9.2 degrees) near the rim, and the four G circles shrink onto S11* (0.996 at 12.2 degrees). The source stability circle (centre 0.947+0.456j, radius 0.294) holds S11* and every G circle, and inside it |Gamma_out| exceeds 1. Gamma_op lies just outside it, where |Gamma_out| is 0.81, but the smallest NF circle crosses into it (the largest |Gamma_out| on that circle is 3.07). Every G circle has |Gamma_in| 1.03 with Gamma_2 = S22*, so none of its points is a stable termination, and circles.csv says so.
+The option -points sets the number of samples on each circle (default 360), and -out puts the output in a folder other than the run's. The command writes circles.csv (centre and radius, for each NF and G circle the largest |Gamma_out| along it and the share of its points where |Gamma_out| lies below 1, and for each G circle |Gamma_in| with Gamma_2 = S22*, the share of its points that are stable and the range of (2-3) over those points) and the chart smith.png with Gamma_op, S11* and the 50 ohm centre marked. Because the items of a large device crowd near the rim, smith_zoom.png shows the same chart in a square window around them. The chart of M1 is build/danfit/m1/smith.png, and for that run it shows the following. The four NF circles close in on Gamma_op (0.959 at 9.2 degrees) near the rim, and the four G circles shrink onto S11* (0.996 at 12.2 degrees). The source stability circle (centre 0.947+0.456j, radius 0.294) holds S11* and every G circle, and inside it |Gamma_out| exceeds 1. Gamma_op lies just outside it, where |Gamma_out| is 0.81, but the smallest NF circle crosses into it. Only 62% of that circle keeps |Gamma_out| below 1, and the largest |Gamma_out| on it is 3.07. Every G circle has |Gamma_in| 1.03 with Gamma_2 = S22*, so none of its points is a stable termination, and circles.csv says so.
 
 ### The gain proof
 

@@ -23,8 +23,7 @@ proc ::danfit::circles::noise {parameters factor {z0 50.0}} {
     if {$factor < $fop} {
         fail noise [format "F %.6g lies below F_op %.6g" $factor $fop]
     }
-    set gammaOp [::danfit::complex::gamma \
-        [list [dict get $parameters gop] [dict get $parameters bop]] [expr {1.0 / $z0}]]
+    set gammaOp [::danfit::fit::gammaOp $parameters $z0]
     set rn [expr {[dict get $parameters rn] / $z0}]
     set n [expr {($factor - $fop) * [abs2 [add {1.0 0.0} $gammaOp]] / (4 * $rn)}]
     return [dict create centre [scale $gammaOp [expr {1 / (1 + $n)}]] \
@@ -324,8 +323,7 @@ proc ::danfit::circles::chart {run circles} {
         dict create style [dict get $circle kind] label [dict get $circle label] \
             points [dict get $circle points]
     }]
-    set gammaOp [::danfit::complex::gamma \
-        [list [dict get $parameters gop] [dict get $parameters bop]]]
+    set gammaOp [::danfit::fit::gammaOp $parameters]
     set markers [list \
         [dict create label "\u0393_op" point $gammaOp] \
         [dict create label "S11*" point [conj [lindex $s 0]]] \
@@ -425,7 +423,7 @@ proc ::danfit::circles::table {result} {
         } elseif {[dict get $circle kind] eq "gain"} {
             set range "no stable point"
         } elseif {[dict get $circle kind] eq "stability"} {
-            set range "stable [dict get [stability [dict get $result run s]] stable]"
+            set range "stable [dict get $circle stable]"
         }
         lappend lines [format "%-10s %9s %9s %9s %8s %10s %11s %11s %8s %17s" {*}$fields $range]
     }

@@ -392,3 +392,9 @@ proc ::danfit::fit::decibels {f} {
     }
     return [expr {10 * log10($f)}]
 }
+
+# Gamma_op of a parameter set against a real reference impedance
+proc ::danfit::fit::gammaOp {params {z0 50.0}} {
+    lassign [parameters gammaOp $params] fop rn gop bop
+    return [::danfit::complex::gamma [list $gop $bop] [expr {1.0 / $z0}]]
+}

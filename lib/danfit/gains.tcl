@@ -147,8 +147,7 @@ proc ::danfit::gains::noiseMatch {s parameters {z0 50.0}} {
     if {[abs $s22] >= 1} {
         return [dict create defined 0 reason "|S22| is not below 1"]
     }
-    set gammaOp [::danfit::complex::gamma \
-        [list [dict get $parameters gop] [dict get $parameters bop]] [expr {1.0 / $z0}]]
+    set gammaOp [::danfit::fit::gammaOp $parameters $z0]
     set result [at $s $gammaOp [conj $s22]]
     dict set result defined 1
     dict set result factor [dict get $parameters fop]
@@ -203,7 +202,7 @@ proc ::danfit::gains::decibels {ratio} {
     if {$ratio eq ""} {
         return ""
     }
-    return [expr {10 * log10($ratio)}]
+    return [::danfit::fit::decibels $ratio]
 }
 
 # Pairs of source and load impedances of a file: lines of "name R1 X1 R2 X2"

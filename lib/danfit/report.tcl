@@ -32,10 +32,7 @@ namespace eval ::danfit::report {
 
 # Gamma_op of a parameter set, as magnitude and angle in degrees
 proc ::danfit::report::gammaOp {parameters} {
-    set y [list [dict get $parameters gop] [dict get $parameters bop]]
-    set gamma [::danfit::complex::gamma $y [expr {1 / $::danfit::extract::z0}]]
-    return [list [::danfit::complex::abs $gamma] \
-        [expr {[::danfit::complex::arg $gamma] * 180 / acos(-1)}]]
+    return [polar [::danfit::fit::gammaOp $parameters $::danfit::extract::z0]]
 }
 
 # One row of results.csv

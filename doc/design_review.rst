@@ -58,7 +58,8 @@ CI. An open row names what is still missing.
        minimum and its neighbours, and on the least F along that B_s.
      - ``heldout-inside`` in tests/heldout.test (M1), and
        ``extract-small-gop``, ``extract-edge-extended`` and
-       ``extract-edge-fails`` in tests/extract.test (10 um, G_op 0.0023 mS)
+       ``extract-edge-fails`` in tests/extract.test (10 um in four fingers,
+       G_op 0.0022 mS)
      - covered
    * - 6
      - ngspice's ``.sp`` noise parameters leave out flicker noise and refer
@@ -155,3 +156,70 @@ gives the case as it held for the plan, the fix taken, and what covers it.
        state returns the sequencer to off at the next clock edge.
      - both cases in the sequencer's Icarus bench
      - open, no sequencer yet (listed in signoff/pending)
+
+A review of the next steps (the NF repair with the mirror correction, the
+feedback transform with the HEMT case, and the sizing command) found the
+cases below, by reading and by short runs on the schematic netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Status
+   * - 13
+     - A replica leg or cascode on MBp alone cannot hold the mirror ratio,
+       because M2's V_SD lies 0.27 V below MBp's at ss_cold 1.62 V and
+       0.35 V above it at ff_hot 1.8 V.
+     - serious
+     - Both legs cascoded with gates from an en-switched branch, or an
+       amplifier loop on MBp's gate, with the ratio defined from pin
+       currents.
+     - the block's own ratio row at 27 points
+     - open, no mirror correction yet (listed in signoff/pending)
+   * - 14
+     - Holding the ratio costs ff_hot about 0.8 mA, and the 2.6 mA typical
+       cap then leaves its NF at 4.57 dB or more.
+     - serious
+     - Typical cap of about 3.1 mA from the measured Monte Carlo spread, and
+       NF tracked at ss_hot 1.62 V and ff_hot 1.8 and 1.98 V for every
+       candidate.
+     - rows nf, idd and idd_mc in ``signoff run``
+     - open, NF missed at the hot corners (listed in signoff/pending)
+   * - 15
+     - The wake run cannot fit the CI budget on an RC netlist of 25,032
+       resistors, at about 0.9 s per simulated ns.
+     - serious
+     - RC netlist of at most 5,000 resistors, MH and C_dd as few wide
+       fingers, and a wake bench that drives the tone only while the bias
+       settles.
+     - the NF repair's netlist size, then the wake bench's time per run
+     - open, no wake bench yet
+   * - 16
+     - danfit and the project's test decks ran ngspice without
+       ``ngbehavior=hsa``, so M1 (96 fingers of 2.5 um) was binned on its
+       240 um and carried 2.30 mA where the sign-off's model gives
+       1.745 mA at the same bias.
+     - serious
+     - Every ngspice run of danfit, of the tests and of benches/lna/run.tcl
+       starts through ``danfit::session::batch``, which copies the kit's
+       spinit into the run folder. kit::checkSize judges W/nf.
+     - ``bins-m1-vgs`` and ``bins-m1-sensitive`` in tests/bins.test
+       (danfit's V_GS against a plain deck with the kit's spinit, and
+       without it), ``bins-finger-off``, ``bins-total-off`` and
+       ``bins-one-place`` in the same file
+     - covered
+   * - 17
+     - Halving R_f costs 4.1 to 4.6 dB of gain, so the R_f-halved fault
+       fails the gain row only while some corner's gain stays below about
+       19 dB.
+     - moderate
+     - Each NF candidate is checked with R_f halved at its lowest-gain
+       corner, the gain is never lowered for the fault, and a surviving
+       fault is listed with its figures.
+     - the R_f fault entries of the sizing step
+     - open, not built

@@ -2,8 +2,13 @@
 
 namespace eval benchdeck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable library $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 }
+
+# Every run goes through danfit's session, which puts the kit's init beside it
+lappend auto_path [file join $benchdeck::root lib]
+package require danfit
+
+set benchdeck::library [danfit::kit::library]
 
 # Read a bench deck from the project
 proc benchdeck::read {path} {
@@ -38,24 +43,18 @@ proc benchdeck::assemble {bench corner temp vdd {cells ""}} {
     return [join [concat [list $title] $header [lrange $lines 1 end]] \n]
 }
 
-# Run one deck in its own folder, one thread, and return its output
+# Run one deck in its own folder, one thread, with the kit's init, and
+# return its output
 proc benchdeck::simulate {deck folder} {
     file mkdir $folder
-    set path [file join $folder run.sp]
-    set channel [open $path w]
+    set channel [open [file join $folder run.sp] w]
     puts $channel $deck
     close $channel
 
-    # Run in the folder, so that files written by the deck land there
-    set here [pwd]
-    cd $folder
-    set status [catch {
-        exec env OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1
-    } output]
-    cd $here
-    set log [open [file join $folder run.log] w]
-    puts $log $output
-    close $log
+    set status [::danfit::session::batch $folder run.sp run.log]
+    set channel [open [file join $folder run.log]]
+    set output [string trimright [::read $channel]]
+    close $channel
     if {$status} {
         error "ngspice failed in $folder: [lindex [split $output \n] end]"
     }

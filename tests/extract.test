@@ -169,7 +169,7 @@ test extract-bad-device {an unknown device fails with one line and no result} -b
 
 test extract-bad-bin {a width off the kit's bins fails} -body {
     command [file join $runs bad2] -w 0.3 -id 1m
-} -result {1 1 {danfit: W 0.3 um of nfet_01v8 at L 0.15 um is off the kit's bins (W from 0.42 to 1010 um at that L)} 0}
+} -result {1 1 {danfit: finger width 0.3 um (W 0.3 um over 1 finger) of nfet_01v8 at L 0.15 um is off the kit's bins (W/nf from 0.42 to 1010 um at that L)} 0}
 
 test extract-bad-length {a length off the kit's bins fails} -body {
     command [file join $runs bad3] -w 10 -l 0.1 -id 1m

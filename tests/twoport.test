@@ -64,10 +64,6 @@ puts "twoport.test: the same T network in ngspice"
 
 # Run the T network through an sp analysis and return its printed figures
 proc simulate {folder} {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-
     # Name the real and imaginary part of every element
     set names {}
     set lets {}
@@ -80,8 +76,8 @@ proc simulate {folder} {
     }
 
     # Write the deck
-    set deck [file join $folder tee.cir]
-    set channel [open $deck w]
+    file mkdir $folder
+    set channel [open [file join $folder tee.cir] w]
     puts $channel [join [list "T network two-port" \
         "Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50" "Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50" \
         "R1 p1 n 10" "C1 n 0 1p" "R2 n p2 20" \
@@ -91,7 +87,9 @@ proc simulate {folder} {
 
     # Run ngspice and read its log
     set log [file join $folder ngspice.log]
-    exec ngspice -b $deck > $log 2> [file join $folder ngspice.err]
+    if {[danfit::session::batch $folder tee.cir ngspice.log ngspice.err]} {
+        error "ngspice exited with an error (see $log)"
+    }
     set channel [open $log r]
     set text [read $channel]
     close $channel

@@ -17,6 +17,10 @@ namespace eval benchrun {
     variable breakdownName wire_share.txt
 }
 
+# Run ngspice through danfit's session, which gives every run the kit's init
+lappend auto_path [file join $benchrun::root lib]
+package require danfit
+
 # Print a progress line
 proc benchrun::say {message} {
     puts stderr "run.tcl: $message"
@@ -164,20 +168,9 @@ proc benchrun::simulate {deck folder} {
     writeText [file join $folder $deckName] $deck
     set log [file join $folder $logName]
 
-    # Run in the folder, so that files written by the deck land there
-    set here [pwd]
-    cd $folder
-    set status [catch {
-        exec env OMP_NUM_THREADS=1 ngspice -b $deckName >& $logName
-    } message options]
-    cd $here
-
+    set status [::danfit::session::batch $folder $deckName $logName]
     if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with [lindex $code 2], see $log"
-        }
-        error "ngspice did not run: $message"
+        error "ngspice exited with $status, see $log"
     }
     set output [readText $log]
     foreach line [split $output \n] {

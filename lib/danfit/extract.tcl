@@ -64,7 +64,7 @@ proc ::danfit::extract::settings {options} {
     if {$temp < -55 || $temp > 150} {
         error "-temp $temp is outside -55 to 150 C"
     }
-    ::danfit::kit::checkSize $device $w $l
+    ::danfit::kit::checkSize $device $w $l [dict get $settings nf]
     dict set settings sign [::danfit::kit::device $device sign]
     dict set settings instance \
         m.xdut_intrinsic.[::danfit::kit::device $device inner]

@@ -119,10 +119,11 @@ proc ::danfit::kit::bins {name} {
     return [dict get $bins $name]
 }
 
-# Check that W and L (total width and length in um) select a bin, as ngspice
-# selects it from the total width of all fingers
-proc ::danfit::kit::checkSize {name w l} {
-    set width [expr {$w * 1e-6}]
+# Check that W, L and the finger count select a bin. The kit's init makes
+# ngspice bin a device on its finger width W/nf, so that is what is judged.
+proc ::danfit::kit::checkSize {name w l nf} {
+    set finger [expr {double($w) / $nf}]
+    set width [expr {$finger * 1e-6}]
     set length [expr {$l * 1e-6}]
     set near {}
     foreach {number limits} [bins $name] {
@@ -141,8 +142,30 @@ proc ::danfit::kit::checkSize {name w l} {
     }
     set low [tcl::mathfunc::min {*}$near]
     set high [tcl::mathfunc::max {*}$near]
-    error [format "W %g um of %s at L %g um is off the kit's bins (W from %g to %g um at that L)" \
-        $w $name $l $low $high]
+    set fingers [expr {$nf == 1 ? "1 finger" : "$nf fingers"}]
+    error [format "finger width %g um (W %g um over %s) of %s at L %g um is off the kit's bins (W/nf from %g to %g um at that L)" \
+        $finger $w $fingers $name $l $low $high]
+}
+
+# Path of the kit's own ngspice init
+proc ::danfit::kit::initFile {} {
+    return [file join [root] libs.tech ngspice spinit]
+}
+
+# Text of the kit's ngspice init. It must set an HSPICE-compatible
+# ngbehavior, because only then does ngspice bin on the finger width.
+proc ::danfit::kit::init {} {
+    set path [initFile]
+    if {![file isfile $path]} {
+        error "no ngspice init at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\s*set\s+ngbehavior\s*=\s*\S*hs} $text]} {
+        error "the ngspice init at $path sets no ngbehavior with hs, so fingers would be binned on the total width"
+    }
+    return $text
 }
 
 # Poly sheet resistance in ohms per square, from Magic's extraction rules

@@ -32,6 +32,49 @@ proc ::danfit::session::number {text} {
     return [expr {abs(double($text)) < 1e300}]
 }
 
+# Put the kit's ngspice init into a run folder as .spiceinit. ngspice reads
+# the one in its working folder before SPICE_USERINIT_DIR or HOME, so no
+# init of the caller's can take its place. A run that signoff starts keeps
+# the init that signoff names in SPICE_USERINIT_DIR, which is the sign-off's.
+proc ::danfit::session::init {folder} {
+    if {[info exists ::env(SIGNOFF_DIR)] && [info exists ::env(SPICE_USERINIT_DIR)]} {
+        return
+    }
+    set text [::danfit::kit::init]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "* ngspice init copied by danfit from [::danfit::kit::initFile]"
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run ngspice in batch, one thread, on a deck in its folder with the kit's
+# init. Standard output goes to the log, and standard error to a file of its
+# own or, where none is named, to the log too. Returns the exit status.
+proc ::danfit::session::batch {folder deckName logName {errorName ""}} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    init $folder
+    if {$errorName eq ""} {
+        set streams [list >& $logName]
+    } else {
+        set streams [list > $logName 2> $errorName]
+    }
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deckName {*}$streams} message options]
+    cd $here
+    if {!$failed} {
+        return 0
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "ngspice did not run: [lindex [split $message \n] 0]"
+    }
+    return [lindex $code 2]
+}
+
 # Run one deck in batch in its folder and return its log. Standard error goes
 # to a file of its own, because ngspice's model warnings on it would
 # otherwise split the printed lines of standard output.
@@ -39,28 +82,19 @@ proc ::danfit::session::run {folder deck} {
     variable deckName
     variable logName
     variable errorName
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
     file mkdir $folder
     set channel [open [file join $folder $deckName] w]
     puts -nonewline $channel $deck
     close $channel
 
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deckName > $logName 2> $errorName} message]
-    cd $here
+    set status [batch $folder $deckName $logName $errorName]
     foreach name [list $errorName $logName] {
         set channel [open [file join $folder $name]]
         set text($name) [read $channel]
         close $channel
         check $text($name) [file join $folder $name]
     }
-    if {$failed && ![regexp {child process exited abnormally} $message]} {
-        error "ngspice did not run: [lindex [split $message \n] 0]"
-    }
-    if {$failed} {
+    if {$status} {
         error "ngspice exited with an error (see [file join $folder $logName])"
     }
     return $text($logName)

@@ -11,7 +11,7 @@ set runs [file join $root build tests bins]
 file delete -force $runs
 file mkdir $runs
 
-# Run a body with some environment variables set or unset, and restore them
+# Run a body with some environment variables set, and restore them
 proc withEnv {settings body} {
     set saved {}
     foreach {name value} $settings {
@@ -20,11 +20,7 @@ proc withEnv {settings body} {
         } else {
             lappend saved $name {0 {}}
         }
-        if {$value eq "-unset"} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
+        set ::env($name) $value
     }
     set code [catch {uplevel 1 $body} result]
     foreach {name state} $saved {

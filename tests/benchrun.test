@@ -142,13 +142,19 @@ proc stand_in_settings {folder temp cells} {
         SIGNOFF_TEMP=$temp SIGNOFF_CORNER=tt]
 }
 
-# A matched input of 5 ohm of wire and a 45 ohm termination, a VCVS to the output
+# A matched input of 5 ohm of wire and a 45 ohm termination, a VCVS to the output.
+# M1, M2 and R_f sit between ideal sources, which take all their noise, so the
+# noise budget finds its groups and the hand figures stay those of the loop.
 set matched [benchdeck::stand_in \
     "Rw1 rfin rfin__label0xn1 5" \
     "Rterm rfin__label0xn1 gn 45" \
     "Vgn gn vss 0" \
     "Eout rfout vss rfin vss 5" \
-    "Rbias vdd ibias 1k"]
+    "Rbias vdd ibias 1k" \
+    "Vgp gp vdd 0" \
+    "XM1 rfout gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15" \
+    "XM2 rfout gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15" \
+    "XRf rfout gn vss sky130_fd_pr__res_xhigh_po w=2.85 l=0.62"]
 
 test wire-share-stand-in {5 ohm of wire in a 100 ohm loop gives a wire share of 0.05} -body {
     set folder [file join $runs stand-in]
@@ -173,9 +179,19 @@ test wire-share-stand-in {5 ohm of wire in a 100 ohm loop gives a wire share of 
     set nf [dict get $figures nf_db]
     set hand_nf [expr {10 * log10(1 + 300.15 / 290.0)}]
     puts [format "  wire_share %s, hand 0.05; nf_db %s, hand %.4f" $share $nf $hand_nf]
+
+    # Rs, the wire and Rterm share the budget, the block's groups are silent
+    set hand [dict create share_source 0.5 share_wires 0.05 share_rest 0.45 share_m1 0 \
+        share_m1_flicker 0 share_m2 0 share_rf_body 0 share_rf_heads 0]
+    set budget {}
+    dict for {name value} $hand {
+        puts "  $name [dict get $figures $name], hand $value"
+        lappend budget [benchdeck::agree [dict get $figures $name] $value 0.0005]
+    }
     list $code [benchdeck::agree $share 0.05 0.0005] [benchdeck::agree $nf $hand_nf 0.01] \
-        [file exists [file join $folder wire_share.txt]]
-} -result {0 1 1 1}
+        [file exists [file join $folder wire_share.txt]] $budget \
+        [file exists [file join $folder noise_shares.txt]]
+} -result {0 1 1 1 {1 1 1 1 1 1 1 1} 1}
 
 puts "benchrun.test: runner failures"
 

@@ -20,6 +20,7 @@ namespace eval benchrun {
 # Run ngspice through danfit's session, which gives every run the kit's init
 lappend auto_path [file join $benchrun::root lib]
 package require danfit
+source [file join $benchrun::root benches lna shares.tcl]
 
 # Print a progress line
 proc benchrun::say {message} {
@@ -386,6 +387,9 @@ proc benchrun::main {arguments} {
             error "ngspice wrote no noise terms to $termsPath"
         }
         set values [dict merge $values [wireFigures [readText $termsPath] $corrected $folder]]
+        set mapped [string map [list {$ROOT} $root] $bench]
+        set values [dict merge $values [shares::figures $termsPath $corrected $mapped \
+            [file dirname $benchPath] $folder]]
     }
     dict for {name value} $values {
         puts "$name = $value"

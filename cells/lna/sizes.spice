@@ -16,8 +16,8 @@
 .param cmim_w = 30 cmim_l = 30
 
 * Header MH and its decoupling C_dd
-.param mh_w = 1000 mh_l = 0.25 mh_nf = 100
-.param cdd_w = 600 cdd_l = 4 cdd_nf = 120
+.param mh_w = 1000 mh_l = 0.25 mh_nf = 40
+.param cdd_w = 600 cdd_l = 4 cdd_nf = 30
 
 * Fast-charge switch S_fc
 .param sfcn_w = 2 sfcp_w = 4 sfc_l = 0.15

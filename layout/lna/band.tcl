@@ -38,9 +38,8 @@ proc lna::draw_m1 {xleft yc} {
     set active [size m1_nf]
     set fingers [list vss {*}[lrepeat $active gn] vss]
     set info [put_from lna_m1 $xleft $yc]
-    gate_bus $info 1 $active 2
-    tap_ring {*}[dict get $info ring] ptap {left right}
-    ring_straps {*}[dict get $info ring] {}
+    gate_bus $info 1 $active
+    tap_ring {*}[dict get $info ring] ptap {} [list top $lna::body_piece]
     set nets {}
     for {set s 0} {$s <= $active + 2} {incr s} {
         lappend nets [expr {$s % 2 || $s == 0 || $s == $active + 2 ? "vss" : "rfout"}]
@@ -77,22 +76,23 @@ proc lna::draw_m1 {xleft yc} {
     }
     foreach x $stacks {
         foreach y [list $ybottom $ytop] {
-            via_row 1 $x $y 1.0
-            via_row 2 $x $y 1.0
+            via_area 1 $x $y 1.0
+            via_area 2 $x $y 1.0
         }
     }
     foreach x $links {
         vwire m3 $x $ybottom $ytop 1.0
     }
     foreach x $feeds {
-        via_row 1 $x $ytop 1.6
-        via_row 2 $x $ytop 1.6
-        via_row 3 $x $ytop 1.6
+        via_area 1 $x $ytop 1.6
+        via_area 2 $x $ytop 1.6
+        via_area 3 $x $ytop 1.6
     }
     set x1 [expr {[lindex $ends 0] - 0.6}]
     set x2 [expr {[lindex $ends 1] + 0.6}]
-    rect m3 $x1 [expr {$ytop - 0.205}] $x2 [expr {[ring_edge $info top] + 0.3}]
-    rect m3 $x1 [expr {[ring_edge $info bottom] + 0.1}] $x2 [expr {$ybottom + 0.205}]
+    set inner [expr {$lna::ring_width - 0.17}]
+    rect m3 $x1 [expr {$ytop - 0.42}] $x2 [expr {[ring_edge $info top] - $inner + 0.3}]
+    rect m3 $x1 [expr {[ring_edge $info bottom] + $inner + 0.1}] $x2 [expr {$ybottom + 0.42}]
     dict set band gn_x $xc
     dict set band gn_top $ytop
     dict set band gn_feeds $feeds
@@ -113,8 +113,13 @@ proc lna::draw_m1 {xleft yc} {
     return $info
 }
 
-# Keep the supply buses 0.2 um clear of the rings they run along
+# Keep the supply buses 0.2 um clear of the rings they run along. The rings
+# of the input pair take the contacts of their top sides in pieces, which
+# holds the extracted body resistance of M1 and M2 near that of a ring of
+# single cuts.
 namespace eval lna {
+    variable body_piece 3.0
+    variable riser_apart 1.9
     variable bus_gap 0.2
     variable bus_height 2.5
 }
@@ -130,7 +135,7 @@ proc lna::draw_vss_bus {m1 x1 x2} {
     lassign [dict get $band gn_end] xend
     set keep [list {*}[dict get $band m1_stacks] [list [expr {$xend - 0.8}] [ring_edge $m1 right]]]
     set count [risers $m1 [dict get $band m1_nets] vss [lindex [dict get $band m1_source] 0] \
-                   [expr {$ytop - 0.3}] $keep 0.7]
+                   [expr {$ytop - 0.3}] $keep 0.7 $lna::riser_apart]
 
     # Ring sides straight down into the bus
     foreach side {left right} {
@@ -163,7 +168,7 @@ proc lna::draw_rf {xleft yc yrun} {
 # diffusion to ring.
 namespace eval lna {
     variable m2_gap 0.69
-    variable m2_inset [expr {0.17 + 0.35 + 0.145}]
+    variable m2_inset [expr {$lna::ring_width + 0.35 + 0.145}]
 }
 
 # Measure the M2 row from ring edge to ring edge
@@ -183,7 +188,8 @@ proc lna::m2_ring_span {} {
             lappend ys [lindex $g 1] [lindex $g 3]
         }
     }
-    return [list [expr {[tcl::mathfunc::min {*}$ys] - 0.75}] [expr {[tcl::mathfunc::max {*}$ys] + 0.75}]]
+    set margin [expr {0.58 + $lna::ring_width}]
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - $margin}] [expr {[tcl::mathfunc::max {*}$ys] + $margin}]]
 }
 
 # Input pfet M2 in two halves about the mirror diode MBp, drains facing M1
@@ -200,17 +206,28 @@ proc lna::draw_m2 {xleft yc} {
     set diode [put lna_mbp [expr {$x - [lindex [shape lna_mbp strips] 0 0]}] $yc]
     set x [expr {[lindex [dict get $diode strips] end 0] + $m2_gap}]
     set right [put lna_m2s [expr {$x - $first}] $yc]
-    gate_bus $left 1 [expr {$half - 1}] 2
-    gate_bus $right 1 [expr {$half - 1}] 2
+    gate_bus $left 1 [expr {$half - 1}]
+    gate_bus $right 1 [expr {$half - 1}]
     set xright [expr {[lindex [dict get $right strips] end 0] + $m2_inset}]
 
-    # Ring of n-tap on vddv around all three
+    # Ring of n-tap on vddv around all three, open on metal1 where the
+    # diode's gate leaves for the upper channel
+    foreach g [dict get $diode gates] {
+        lassign $g x1 y1 x2 y2 side
+        if {$side eq "top"} {
+            set xi [expr {($x1 + $x2) / 2.0}]
+            set yi $y2
+            break
+        }
+    }
     lassign [m2_ring_span] ybottom ytop
     set ybottom [expr {$yc + $ybottom}]
     set ytop [expr {$yc + $ytop}]
-    tap_ring $xleft $ybottom $xright $ytop ntap {left right}
+    tap_ring $xleft $ybottom $xright $ytop ntap [list [list top [expr {$xi - 0.54}] [expr {$xi + 0.54}]]] \
+        [list top $lna::body_piece]
     foreach name {left diode right} {
         dict set $name ring [list $xleft $ybottom $xright $ytop]
+        dict set $name ring_width $lna::ring_width
     }
 
     # Finger and strip nets of each part
@@ -271,8 +288,8 @@ proc lna::draw_m2 {xleft yc} {
     set yhigh [expr {($ty1 + $ty2) / 2.0}]
     foreach x $links {
         foreach y [list $ylow $yhigh] {
-            via_row 1 $x $y 1.0
-            via_row 2 $x $y 1.0
+            via_area 1 $x $y 1.0
+            via_area 2 $x $y 1.0
         }
         vwire m3 $x $ylow $yhigh 1.0
     }
@@ -285,11 +302,11 @@ proc lna::draw_m2 {xleft yc} {
     set stacks {}
     for {set x [expr {[lindex $links 0] + 6.0}]} {$x < [lindex $links 1] - 3.0} {set x [expr {$x + 6.0}]} {
         if {[inside $x [list $jumper]]} {continue}
-        via_row 1 $x $yhigh 1.0
-        via_row 2 $x $yhigh 1.0
+        via_area 1 $x $yhigh 1.0
+        via_area 2 $x $yhigh 1.0
         lappend stacks [list [expr {$x - 0.9}] [expr {$x + 0.9}]]
     }
-    rect m3 [expr {[lindex $links 0] - 0.5}] [expr {$yhigh - 0.205}] \
+    rect m3 [expr {[lindex $links 0] - 0.5}] [expr {$yhigh - 0.42}] \
         [expr {[lindex $links 1] + 0.5}] [expr {$ytop - 0.1}]
 
     # Keep the output straps clear of the jumpers and the links
@@ -304,15 +321,7 @@ proc lna::draw_m2 {xleft yc} {
 
     # Exits to the upper channel, gp from the right end nearest C_p and R_B
     drop upper gp [lindex $links end] $yhigh m3 0.5
-    foreach g [dict get $diode gates] {
-        lassign $g x1 y1 x2 y2 side
-        if {$side eq "top"} {
-            set xi [expr {($x1 + $x2) / 2.0}]
-            ring_straps $xleft $ybottom $xright $ytop [list [list [expr {$xi - 0.6}] [expr {$xi + 0.6}]]]
-            drop upper ibias $xi $y2 m1 0.26
-            break
-        }
-    }
+    drop upper ibias $xi $yi m1 0.26
     dict set band m2_parts [list $left $diode $right]
     dict set band m2_nets [list $left_nets $diode_nets $right_nets]
     dict set band m2_source $upper
@@ -339,7 +348,7 @@ proc lna::draw_vddv_bus {m2 x1} {
     set count 0
     foreach part [dict get $band m2_parts] nets [dict get $band m2_nets] {
         incr count [risers $part $nets vddv [lindex [dict get $band m2_source] 1] \
-                        [expr {$ybottom + 0.3}] $keep 0.5]
+                        [expr {$ybottom + 0.3}] $keep 0.5 $lna::riser_apart]
     }
 
     # Left ring side up into the bus, the right one ends under the gp feed

@@ -94,6 +94,16 @@ proc lna::via {kind x y} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# Draw one via rectangle with its pads on both metals
+proc lna::via_block {cut x y w h lower upper} {
+    foreach pad [list $lower $upper] {
+        lassign $pad layer along across
+        rect $layer [expr {$x - $w - $along}] [expr {$y - $h - $across}] \
+            [expr {$x + $w + $along}] [expr {$y + $h + $across}]
+    }
+    rect $cut [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+}
+
 # Draw a row of via cuts of the given width, with pads on both metals that
 # keep the wide enclosure along the row and the narrow one across it
 proc lna::via_row {kind x y width} {
@@ -103,15 +113,20 @@ proc lna::via_row {kind x y width} {
         3 {set cut via3; set size 0.32; set lower {m3 0.09 0.06}; set upper {m4 0.065 0.065}}
     }
     set w [expr {$width / 2.0}]
-    set h [expr {$size / 2.0}]
-    foreach pad [list $lower $upper] {
-        lassign $pad layer along across
-        rect $layer [expr {$x - $w - $along}] [expr {$y - $h - $across}] \
-            [expr {$x + $w + $along}] [expr {$y + $h + $across}]
-    }
-    rect $cut [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+    via_block $cut $x $y $w [expr {$size / 2.0}] $lower $upper
 }
 
+# Draw a via area two cuts tall, which Magic reads back from GDS as one
+# node, with pads on both metals
+proc lna::via_area {kind x y width} {
+    switch $kind {
+        1 {set cut via1; set size 0.58; set lower {m1 0.06 0.03}; set upper {m2 0.085 0.055}}
+        2 {set cut via2; set size 0.68; set lower {m2 0.085 0.04}; set upper {m3 0.065 0.065}}
+        3 {set cut via3; set size 0.72; set lower {m3 0.09 0.06}; set upper {m4 0.065 0.065}}
+    }
+    set w [expr {max($width, $size) / 2.0}]
+    via_block $cut $x $y $w [expr {$size / 2.0}] $lower $upper
+}
 
 # Label a net, as a port if asked
 proc lna::label_net {name layer x y {port 0}} {

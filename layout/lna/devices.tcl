@@ -2,7 +2,7 @@
 
 namespace eval lna {
     variable shapes [dict create]
-    variable decap_rows 6
+    variable decap_rows 2
 }
 
 # Draw one kit generator device into its own cell
@@ -109,7 +109,7 @@ proc lna::draw_devices {} {
     set w [finger_width [size m1_w] [size m1_nf]]
     device lna_m1 sky130_fd_pr__nfet_01v8 [list {*}$common guard 0 w $w l [size m1_l] \
         nf [expr {[size m1_nf] + 2}]]
-    ring_about lna_m1 0.8
+    ring_about lna_m1 0.63
 
     # M2 halves with one outer dummy each, and the diode between them
     set bare {guard 0 topc 1 botc 1}
@@ -121,14 +121,10 @@ proc lna::draw_devices {} {
         nf [size mbp_nf]]
     puts "lna: drew input pair rows"
 
-    # Header row and decoupling rows, metal1 on the right ring side only
-    set split {guard 1 viagl 0 viagr 100 topc 1 botc 1}
-    set w [finger_width [size mh_w] [size mh_nf]]
-    device lna_mh sky130_fd_pr__pfet_01v8 [list {*}$split w $w l [size mh_l] \
-        nf [size mh_nf]]
-    set w [finger_width [size cdd_w] [size cdd_nf]]
-    device lna_cdd sky130_fd_pr__nfet_01v8 [list {*}$split w $w l [size cdd_l] \
-        nf [expr {[size cdd_nf] / $lna::decap_rows}]]
+    # Header and decoupling rows in wide fingers
+    wide_device lna_mh pfet [finger_width [size mh_w] [size mh_nf]] [size mh_l] [size mh_nf] bar
+    wide_device lna_cdd nfet [finger_width [size cdd_w] [size cdd_nf]] [size cdd_l] \
+        [expr {[size cdd_nf] / $lna::decap_rows}] ends
     puts "lna: drew header and decoupling rows"
 
     # Single finger switches, gate contact on top only
@@ -151,6 +147,7 @@ proc lna::draw_devices {} {
 
 # Record the ring that the layout draws round a row with no guard ring of
 # its own, 0.35 um from the diffusion and a margin past the gate contacts
+# to its inner edge
 proc lna::ring_about {cell margin} {
     variable shapes
     set strips [shape $cell strips]
@@ -158,7 +155,10 @@ proc lna::ring_about {cell margin} {
     foreach g [shape $cell gates] {
         lappend ys [lindex $g 1] [lindex $g 3]
     }
-    set inset [expr {0.17 + 0.35 + 0.145}]
+    set width $lna::ring_width
+    set inset [expr {$width + 0.35 + 0.145}]
+    set margin [expr {$margin + $width}]
+    dict set shapes $cell ring_width $width
     dict set shapes $cell ring [list [expr {[lindex $strips 0 0] - $inset}] \
         [expr {[tcl::mathfunc::min {*}$ys] - $margin}] \
         [expr {[lindex $strips end 0] + $inset}] [expr {[tcl::mathfunc::max {*}$ys] + $margin}]]

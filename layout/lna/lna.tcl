@@ -2,7 +2,7 @@
 
 set lna_here [file dirname [file normalize [info script]]]
 set lna_root [file dirname [file dirname $lna_here]]
-foreach part {base devices rows band supply mim route} {
+foreach part {base devices rows wide band supply mim route} {
     source [file join $lna_here $part.tcl]
 }
 

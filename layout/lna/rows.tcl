@@ -2,6 +2,7 @@
 
 namespace eval lna {
     variable drops {}
+    variable ring_width 0.6
 }
 
 # Place a device cell and return its shapes in top cell coordinates
@@ -20,6 +21,9 @@ proc lna::put {cell x y} {
         lappend gates [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}] $side]
     }
     set info [dict create x $x y $y strips $strips gates $gates]
+    if {[dict exists [dict get $lna::shapes $cell] ring_width]} {
+        dict set info ring_width [shape $cell ring_width]
+    }
     foreach key {ring heads plate bottom top} {
         if {[dict exists [dict get $lna::shapes $cell] $key]} {
             lassign [shape $cell $key] x1 y1 x2 y2
@@ -46,65 +50,68 @@ proc lna::finger_of {info gx} {
     return [expr {$count - 1}]
 }
 
-# Join the gate ends of fingers first to last on both sides with a poly bar,
-# and contact every finger end to it, so that each finger is fed from both
-# ends. At L = 0.15 um the generator contacts a finger at one end only.
-proc lna::gate_bus {info first last {rows 1}} {
+# Contact the gate ends of fingers first to last on both sides, two fingers
+# to a pad, so that each finger is fed from both ends. At L = 0.15 um the
+# generator contacts a finger at one end only. Each pad holds licon and mcon
+# areas two cuts wide that take in the generator's own contact, because
+# Magic reads a row of single cuts back from GDS as one node per cut.
+proc lna::gate_bus {info first last} {
     set strips [dict get $info strips]
+    set xs {}
+    for {set f $first} {$f <= $last} {incr f} {
+        lappend xs [expr {([lindex $strips $f 0] + [lindex $strips [expr {$f + 1}] 0]) / 2.0}]
+    }
+    set groups {}
+    for {set k 0} {$k < [llength $xs]} {incr k 2} {
+        lappend groups [lrange $xs $k [expr {$k + 1}]]
+    }
+    if {[llength [lindex $groups end]] == 1} {
+        set groups [lreplace $groups end-1 end [concat {*}[lrange $groups end-1 end]]]
+    }
     foreach side {top bottom} {
-        set pads {}
+        set centres {}
         foreach g [dict get $info gates] {
-            if {[lindex $g 4] eq $side} {
-                lappend pads $g
-            }
-        }
-        lassign [lindex $pads 0] px1 py1 px2 py2
-        set xs {}
-        for {set f $first} {$f <= $last} {incr f} {
-            lappend xs [expr {([lindex $strips $f 0] + [lindex $strips [expr {$f + 1}] 0]) / 2.0}]
-        }
-        # Pull an end of the bar back to the finger where the neighbour outside
-        # the range has a pad on this side, and leave that finger uncut there
-        set centres [lmap g $pads {expr {([lindex $g 0] + [lindex $g 2]) / 2.0}}]
-        set pitch [expr {[lindex $xs 1] - [lindex $xs 0]}]
-        set cut $xs
-        set xa [expr {[lindex $xs 0] - 0.165}]
-        set xb [expr {[lindex $xs end] + 0.165}]
-        foreach end {0 end} sign {-1 1} {
-            set neighbour [expr {[lindex $xs $end] + $sign * $pitch}]
-            foreach c $centres {
-                if {abs($c - $neighbour) < 0.1} {
-                    set cut [lreplace $cut {*}[lrepeat 2 [lsearch $cut [lindex $xs $end]]]]
-                    if {$sign < 0} {
-                        set xa [expr {[lindex $xs 0] - 0.075}]
-                    } else {
-                        set xb [expr {[lindex $xs end] + 0.075}]
-                    }
-                }
+            lassign $g px1 py1 px2 py2 gside
+            if {$gside eq $side} {
+                lappend centres [expr {($px1 + $px2) / 2.0}]
+                set foot [expr {$side eq "top" ? $py1 : $py2}]
             }
         }
         set edge [expr {$side eq "top" ? [lindex $strips 0 2] + 0.06 : [lindex $strips 0 1] - 0.06}]
-
-        # A second row of contacts lies 0.36 um further out, away from the
-        # strips, which keeps the mcon rows 0.19 um apart
-        set out [expr {$side eq "top" ? 0.36 : -0.36}]
-        set ys [list $py1]
-        if {$rows > 1} {lappend ys [expr {$py1 + $out}]}
-        set far [lindex $ys end]
-        rect poly $xa [expr {min($py1, $far) - 0.08}] $xb [expr {max($py2, $far + 0.17) + 0.08}]
-
-        # Keep the li bar to the contact height, 0.17 um clear of the strips
-        rect li [expr {[lindex $cut 0] - 0.165}] [expr {min($py1, $far)}] \
-            [expr {[lindex $cut end] + 0.165}] [expr {max($py2, $far + 0.17)}]
+        set dir [expr {$side eq "top" ? 1 : -1}]
         foreach x $xs {
-            rect poly [expr {$x - 0.075}] $edge [expr {$x + 0.075}] $py1
+            rect poly [expr {$x - 0.075}] $edge [expr {$x + 0.075}] $foot
         }
-        foreach y $ys {
-            foreach x $cut {
-                rect pc [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
-                rect viali [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+        foreach group $groups {
+            set own {}
+            foreach x $group {
+                foreach c $centres {
+                    if {abs($c - $x) < 0.1} {lappend own $x}
+                }
             }
+            pad $group $own $foot $dir
         }
+    }
+}
+
+# Draw one gate pad over a group of fingers, out from the foot of the
+# generator's contacts in the direction dir. The licon and mcon areas start
+# at the first generator contact (own), on its cuts, and run two cuts inwards.
+proc lna::pad {group own foot dir} {
+    set xa [lindex $group 0]
+    set xb [lindex $group end]
+    set x [lindex $own 0]
+    set sign [expr {$x < ($xa + $xb) / 2.0 ? 1 : -1}]
+    set near [expr {$x - $sign * 0.085}]
+    foreach {layer width grow y1 y2} {poly 0.51 0.08 -0.08 0.59 pc 0.51 0 0 0.51 li 0.53 0.08 0 0.53
+                                      viali 0.53 0 0 0.53 m1 0.53 0.06 -0.03 0.56} {
+        set x1 [expr {$near - $sign * $grow}]
+        set x2 [expr {$near + $sign * ($width + $grow)}]
+        if {$layer eq "poly"} {
+            set x1 [expr {$sign > 0 ? min($x1, $xa - 0.075) : max($x1, $xb + 0.075)}]
+            set x2 [expr {$sign > 0 ? max($x2, $xb + 0.075) : min($x2, $xa - 0.075)}]
+        }
+        rect $layer $x1 [expr {$foot + $dir * $y1}] $x2 [expr {$foot + $dir * $y2}]
     }
 }
 
@@ -196,10 +203,14 @@ proc lna::ring_tie {info strip side} {
 # Locate the metal1 of a guard ring side
 proc lna::ring_side {info side} {
     lassign [dict get $info ring] rx1 ry1 rx2 ry2
-    if {$side eq "left"} {
-        return [expr {$rx1 + 0.085}]
+    set half 0.085
+    if {[dict exists $info ring_width]} {
+        set half [expr {[dict get $info ring_width] / 2.0}]
     }
-    return [expr {$rx2 - 0.085}]
+    if {$side eq "left"} {
+        return [expr {$rx1 + $half}]
+    }
+    return [expr {$rx2 - $half}]
 }
 
 # Record a drop from a terminal down or up to a channel track
@@ -208,77 +219,99 @@ proc lna::drop {channel net x y layer width} {
     lappend drops [list $channel $net [grid $x] $y $layer $width]
 }
 
-# Strap the top and bottom sides of a ring on metal1, clear of the gaps
-proc lna::ring_straps {x1 y1 x2 y2 gaps} {
-    set c 0.17
-    set spans [list [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]]]
-    foreach gap $gaps {
-        set next {}
-        foreach span $spans {
-            lassign $span a b
-            lassign $gap g1 g2
-            if {$g2 <= $a || $g1 >= $b} {
-                lappend next $span
-                continue
-            }
-            if {$g1 - $a > 0.5} {lappend next [list $a $g1]}
-            if {$b - $g2 > 0.5} {lappend next [list $g2 $b]}
-        }
-        set spans $next
+# Draw a tap ring inside the outline, tap, li and metal1 on every side. Each
+# side's contacts are one area two cuts wide, which Magic reads back from
+# GDS as one node, where a row of single cuts would be a node per cut.
+# Gaps, each a side and a span along it, leave out mcon and metal1. Pieces,
+# a side and a length, cut that side's contact areas into pieces of about
+# that length. A row whose bodies must be tied closely needs them, because
+# Magic reaches a body through the tap only as far as a contact area's centre.
+proc lna::tap_ring {x1 y1 x2 y2 kind {gaps {}} {pieces {}}} {
+    variable ring_width
+    set w $ring_width
+    set contact [dict get {ptap psc ntap nsc} $kind]
+    set tap [dict get {ptap psubdiff ntap nsubdiff} $kind]
+    if {$kind eq "ntap"} {
+        rect nwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
     }
-    foreach ya [list $y1 [expr {$y2 - $c}]] {
-        foreach span $spans {
-            lassign $span a b
-            rect viali $a $ya $b [expr {$ya + $c}]
 
-            # Run the metal on to the corners where no gap stops it, so that it
-            # meets the metal of the side straps
-            set y3 [expr {$ya == $y1 ? $y1 + 0.4 : $y2 - 0.4}]
-            if {$a == $x1 + 0.5} {
-                set a [expr {$x1 - 0.03}]
-                rect m1 [expr {$x1 - 0.03}] $ya [expr {$x1 + $c + 0.03}] $y3
+    # Sides of tap and li
+    foreach layer [list $tap li] {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + $w}]
+        rect $layer $x1 [expr {$y2 - $w}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + $w}] $y2
+        rect $layer [expr {$x2 - $w}] $y1 $x2 $y2
+    }
+
+    # Contacts, the upright sides stopping 0.2 um short of the others
+    set e 0.12
+    set f [expr {$w + 0.2}]
+    set sides [dict create \
+        bottom [list $y1 [expr {$y1 + $w}] [expr {$x1 + $e}] [expr {$x2 - $e}] $x1 $x2] \
+        top [list [expr {$y2 - $w}] $y2 [expr {$x1 + $e}] [expr {$x2 - $e}] $x1 $x2] \
+        left [list $x1 [expr {$x1 + $w}] [expr {$y1 + $f}] [expr {$y2 - $f}] $y1 $y2] \
+        right [list [expr {$x2 - $w}] $x2 [expr {$y1 + $f}] [expr {$y2 - $f}] $y1 $y2]]
+    dict for {side place} $sides {
+        lassign $place c1 c2 a b
+        set piece [expr {[dict exists $pieces $side] ? [dict get $pieces $side] : 1e9}]
+        side_rect $side $contact $c1 $c2 $a $b $piece
+    }
+
+    # Metal1 and mcon, split at the gaps
+    dict for {side place} $sides {
+        lassign $place c1 c2 a b m1 m2
+        set piece [expr {[dict exists $pieces $side] ? [dict get $pieces $side] : 1e9}]
+        set cuts [list [list $a $b]]
+        set metal [list [list $m1 $m2]]
+        foreach gap $gaps {
+            lassign $gap gside g1 g2
+            if {$gside ne $side} {continue}
+            set cuts [cut_span $cuts [expr {$g1 - 0.06}] [expr {$g2 + 0.06}]]
+            set metal [cut_span $metal $g1 $g2]
+        }
+        foreach span $cuts {
+            if {[lindex $span 1] - [lindex $span 0] >= 0.6} {
+                side_rect $side viali $c1 $c2 {*}$span $piece
             }
-            if {$b == $x2 - 0.5} {
-                set b [expr {$x2 + 0.03}]
-                rect m1 [expr {$x2 - $c - 0.03}] $ya [expr {$x2 + 0.03}] $y3
-            }
-            rect m1 [expr {$a - 0.06}] [expr {$ya - 0.03}] [expr {$b + 0.06}] [expr {$ya + $c + 0.03}]
+        }
+        foreach span $metal {
+            side_rect $side m1 $c1 $c2 {*}$span
         }
     }
 }
 
-# Draw a tap ring, metal1 on the listed sides
-proc lna::tap_ring {x1 y1 x2 y2 kind sides} {
-    set contact [dict get {ptap psc ntap nsc} $kind]
-    set c 0.17
-    if {$kind eq "ntap"} {
-        rect nwell [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
-    }
-    set tap [dict get {ptap psubdiff ntap nsubdiff} $kind]
-    foreach layer [list $tap li] {
-        rect $layer $x1 $y1 $x2 [expr {$y1 + $c}]
-        rect $layer $x1 [expr {$y2 - $c}] $x2 $y2
-        rect $layer $x1 $y1 [expr {$x1 + $c}] $y2
-        rect $layer [expr {$x2 - $c}] $y1 $x2 $y2
-    }
-
-    # Stop the contacts short of the corners, so that tap and li still cover
-    # their ends and the cuts of two sides stay apart.
-    set e 0.2
-    set f 0.4
-    rect $contact [expr {$x1 + $f}] $y1 [expr {$x2 - $f}] [expr {$y1 + $c}]
-    rect $contact [expr {$x1 + $f}] [expr {$y2 - $c}] [expr {$x2 - $f}] $y2
-    rect $contact $x1 [expr {$y1 + $e}] [expr {$x1 + $c}] [expr {$y2 - $e}]
-    rect $contact [expr {$x2 - $c}] [expr {$y1 + $e}] $x2 [expr {$y2 - $e}]
-    foreach side $sides {
-        if {$side eq "left"} {
-            set xa $x1
-        } else {
-            set xa [expr {$x2 - $c}]
+# Paint a rectangle on one ring side, across from c1 to c2 and along from a
+# to b, in pieces 0.2 um apart
+proc lna::side_rect {side layer c1 c2 a b {piece 1e9}} {
+    if {$b - $a > $piece} {
+        set count [expr {int(ceil(($b - $a + 0.2) / ($piece + 0.2)))}]
+        set piece [expr {($b - $a + 0.2) / $count - 0.2}]
+        for {set k 0} {$k < $count} {incr k} {
+            set x [expr {$a + $k * ($piece + 0.2)}]
+            side_rect $side $layer $c1 $c2 $x [expr {$x + $piece}]
         }
-        rect viali $xa [expr {$y1 + 0.3}] [expr {$xa + $c}] [expr {$y2 - 0.3}]
-        rect m1 [expr {$xa - 0.03}] [expr {$y1 + 0.24}] [expr {$xa + $c + 0.03}] [expr {$y2 - 0.24}]
+        return
     }
+    if {$side in {top bottom}} {
+        rect $layer $a $c1 $b $c2
+    } else {
+        rect $layer $c1 $a $c2 $b
+    }
+}
+
+# Take the span from g1 to g2 out of a list of spans
+proc lna::cut_span {spans g1 g2} {
+    set next {}
+    foreach span $spans {
+        lassign $span a b
+        if {$g2 <= $a || $g1 >= $b} {
+            lappend next $span
+            continue
+        }
+        if {$g1 > $a} {lappend next [list $a $g1]}
+        if {$g2 < $b} {lappend next [list $g2 $b]}
+    }
+    return $next
 }
 
 # Bridge two neighbouring guard rings of one net on metal1
@@ -300,23 +333,26 @@ proc lna::bus {x1 y1 x2 y2 layers} {
     }
 }
 
-# Spread small via arrays over a rectangle. Magic's resistance extraction
-# lumps one contact area into a single node, so a bus-wide via area would
-# become one point with long resistors out of it.
+# Spread via areas over a rectangle along its long side, about 3 um apart,
+# each at least two cuts each way where the rectangle allows, so that Magic
+# reads it back from GDS as one node
 proc lna::via_islands {cut x1 y1 x2 y2} {
-    set size [dict get {via1 0.26 via2 0.28 via3 0.32 via4 1.18} $cut]
-    set island [expr {$size + 0.3}]
-    set pitch 1.2
-    set nx [expr {max(1, int(($x2 - $x1 - 0.2) / $pitch))}]
-    set ny [expr {max(1, int(($y2 - $y1 - 0.2) / $pitch))}]
-    set dx [expr {($x2 - $x1) / $nx}]
-    set dy [expr {($y2 - $y1) / $ny}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set x [expr {$x1 + ($i + 0.5) * $dx}]
-            set y [expr {$y1 + ($j + 0.5) * $dy}]
-            set h [expr {min($island, $dx - 0.4, $dy - 0.4) / 2.0}]
-            rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set pitch 3.0
+    set across [expr {$x2 - $x1 < $y2 - $y1}]
+    if {$across} {
+        lassign [list $y1 $x1 $y2 $x2] x1 y1 x2 y2
+    }
+    set n [expr {max(1, int(($x2 - $x1) / $pitch))}]
+    set step [expr {($x2 - $x1) / $n}]
+    set h [expr {($y2 - $y1) / 2.0 - 0.2}]
+    set w [expr {min(0.5, $step / 2.0 - 0.2)}]
+    set c [expr {($y1 + $y2) / 2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [expr {$x1 + ($i + 0.5) * $step}]
+        if {$across} {
+            rect $cut [expr {$c - $h}] [expr {$a - $w}] [expr {$c + $h}] [expr {$a + $w}]
+        } else {
+            rect $cut [expr {$a - $w}] [expr {$c - $h}] [expr {$a + $w}] [expr {$c + $h}]
         }
     }
 }
@@ -331,14 +367,17 @@ proc lna::inside {x spans} {
     return 0
 }
 
-# Run metal2 straps from the strips of one net to a bus edge, clear of the spans
-proc lna::risers {info nets net ystrap ybus keep width} {
+# Run metal2 straps from the strips of one net to a bus edge, clear of the
+# spans, at least the given distance apart
+proc lna::risers {info nets net ystrap ybus keep width {apart 0}} {
     set index 0
     set count 0
+    set last -1e9
     foreach s [dict get $info strips] {
         set sx [lindex $s 0]
-        if {[lindex $nets $index] eq $net && ![inside $sx $keep]} {
+        if {[lindex $nets $index] eq $net && ![inside $sx $keep] && $sx - $last >= $apart} {
             vwire m2 $sx $ystrap $ybus $width
+            set last $sx
             incr count
         }
         incr index

@@ -158,12 +158,12 @@ The design, its sizes and the reasons for them are in doc/lna_design.md. The ben
 | Bench | Analyses | Figures |
 |---|---|---|
 | benches/lna/ac.sp | .ac from 860 to 960 MHz in 10 MHz steps and at 915 MHz, 50 ohm port, 0.2 pF load | ac.s11_max_db, ac.gain_db |
-| benches/lna/noise.sp | .noise at 915 MHz, NF referred to a 290 K source | noise.nf_db, noise.rf_share, noise.wire_share |
-| benches/lna/dc.sp | Operating point with en high, then with en low | dc.idd_ma, dc.ioff_ua |
+| benches/lna/noise.sp | .noise at 915 MHz, NF referred to a 290 K source | noise.nf_db, noise.rf_share, noise.wire_share, noise.share_* |
+| benches/lna/dc.sp | Operating point with en high, then with en low | dc.idd_ma, dc.ipin_ua, dc.mirror_ratio, dc.ioff_ua |
 
-ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs the ac and noise benches as commands through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. The dc bench stays a plain deck, because no DC current flows in R_f or R_B.
+ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs the ac and noise benches as commands through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. On every netlist it prints the noise budget (benches/lna/shares.tcl): the shares of the output noise power from the source (share_source), M1 (share_m1, with its 1/f part in share_m1_flicker), M2 (share_m2), R_f's body and heads (share_rf_body, share_rf_heads), the wires (share_wires) and the rest (share_rest). The groups are taken from the netlist's nets, so they hold on the renumbered RC netlist too, and they must add up to the total. noise_shares.txt in the run folder gives each group's share and term count. The dc bench stays a plain deck, because no DC current flows in R_f or R_B.
 
-signoff/lna.toml adds one row of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget.
+signoff/lna.toml adds two rows of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget, and dc.mirror_ratio, (idd - I_pin) / I_pin with I_pin read through a 0 V source in the bench's sink, within 5% of the drawn ratio of M2 to MBp (23 to 1) at every corner and supply. The block still has the uncorrected mirror, and the row is listed in signoff/pending until the cascoded mirror of the NF repair is drawn.
 
 While you design, `signoff sim signoff/lna.toml ac --schematic --corner tt` runs one bench on the schematic and prints what it measures.
 

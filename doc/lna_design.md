@@ -174,7 +174,7 @@ The worst values below are from `signoff run signoff/lna.toml` on the layout wit
 
 NF is over 4.5 dB at six of the 27 points: 4.94, 4.75 and 4.58 dB at ss_hot (1.62, 1.8 and 1.98 V), 4.79 and 4.57 dB at tt_hot (1.62 and 1.8 V) and 4.65 dB at ff_hot and 1.62 V. At tt and 1.8 V it is 3.78 dB, with S11 -13.17 dB, gain 17.70 dB and 2.62 mA. The noise shares at ss_hot and 1.62 V are 36.80% from the source, 35.13% from M1 (4.14% of it 1/f), 11.43% from M2, 9.64% and 2.05% from R_f's body and heads, 4.59% from the wires and 0.35% from the rest.
 
-The RC netlist now holds 4,872 wire resistors (vss 1,528, vddv 1,260, gn 679, gp 579, rfout 490, vdd 161, enb 118, ibias 38, the rest 19) and 286 devices, against 25,032 and 436. On one core (`taskset -c 7 ngspice -b run.sp` in a copy of the noise run folder at ss_hot and 1.62 V) one noise run took 1.9 s against 12.9 s for the earlier netlist. A tone transient at tt and 1.8 V (`.options klu`, 50 ps step, -40 dBm at 915 MHz, one core) cost 0.43 s per simulated ns between 20 and 40 ns, against 0.95 s on the earlier netlist. The spec check of the sign-off took 110 s on eight cores.
+The RC netlist now holds 4,872 wire resistors (vss 1,528, vddv 1,260, gn 679, gp 579, rfout 490, vdd 161, enb 118, ibias 38, the rest 19) and 286 devices, against 25,032 and 436. On one core (`taskset -c 7 ngspice -b run.sp` in a copy of the noise run folder at ss_hot and 1.62 V) one noise run took 1.9 s against 12.9 s for the earlier netlist. A tone transient at tt and 1.8 V (`.options klu`, 50 ps step, -40 dBm at 915 MHz, one core) cost 0.43 s per simulated ns between 20 and 40 ns, against 0.95 s on the earlier netlist. The spec check of the sign-off took 110 s on eight cores, and 311 s of a 335 s `signoff run` in the CI run on a clean clone of main at 5b4b274 on two cores (`taskset -c 0,1 bash .ci/run`), which gave the same figures as the table.
 
 ## Bias
 

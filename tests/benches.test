@@ -58,33 +58,27 @@ test ac-worst-low {a series capacitor makes S11 worst at 860 MHz} -body {
 
 puts "benches.test: dc bench against a hand calculation"
 
+# Run the dc bench once on a stand-in whose 1 kohm switched load takes
+# exactly 1.8 mA and whose bias switch carries the pin current
+set cells [benchdeck::stand_in \
+    "Sload vdd vss en vss switch" \
+    "Sbias vdd ibias en vss switch" \
+    "Rin rfin vss 50" \
+    "Rout rfout vss 1k" \
+    ".model switch sw vt=0.9 vh=0.1 ron=1k roff=1e12"]
+set deck [benchdeck::assemble [benchdeck::read benches/lna/dc.sp] tt 27 1.8 $cells]
+set dcOutput [benchdeck::simulate $deck [file join $runs dc]]
+
 test dc-currents {a 1 kohm switched load gives 1.8 mA plus the 0.1 mA bias, and picoamperes off} -body {
-    set cells [benchdeck::stand_in \
-        "Sload vdd vss en vss switch" \
-        "Sbias vdd ibias en vss switch" \
-        "Rin rfin vss 50" \
-        "Rout rfout vss 1k" \
-        ".model switch sw vt=0.9 vh=0.1 ron=1k roff=1e12"]
-    set deck [benchdeck::assemble [benchdeck::read benches/lna/dc.sp] tt 27 1.8 $cells]
-    set output [benchdeck::simulate $deck [file join $runs dc]]
-    set idd [benchdeck::value $output idd_ma]
-    set ioff [benchdeck::value $output ioff_ua]
+    set idd [benchdeck::value $dcOutput idd_ma]
+    set ioff [benchdeck::value $dcOutput ioff_ua]
     puts [format "  idd_ma %.5f (hand 1.9), ioff_ua %.3e (hand 3.6e-06)" $idd $ioff]
     list [benchdeck::agree $idd 1.9 0.01] [benchdeck::agree $ioff 3.6e-6 0.2e-6]
 } -result {1 1}
 
-# The 1 kohm load takes exactly 1.8 mA and the bias switch carries the pin current
 test dc-mirror-ratio {the mirror ratio is the load current over the pin current} -body {
-    set cells [benchdeck::stand_in \
-        "Sload vdd vss en vss switch" \
-        "Sbias vdd ibias en vss switch" \
-        "Rin rfin vss 50" \
-        "Rout rfout vss 1k" \
-        ".model switch sw vt=0.9 vh=0.1 ron=1k roff=1e12"]
-    set deck [benchdeck::assemble [benchdeck::read benches/lna/dc.sp] tt 27 1.8 $cells]
-    set output [benchdeck::simulate $deck [file join $runs dc-ratio]]
-    set ratio [benchdeck::value $output mirror_ratio]
-    set pin [benchdeck::value $output ipin_ua]
+    set ratio [benchdeck::value $dcOutput mirror_ratio]
+    set pin [benchdeck::value $dcOutput ipin_ua]
     set hand [expr {1800.0 / $pin}]
     puts [format "  mirror_ratio %.5f, hand 1800 uA / %.4f uA = %.5f" $ratio $pin $hand]
     list [benchdeck::agree $pin 100 5] [benchdeck::agree $ratio $hand [expr {0.001 * $hand}]]

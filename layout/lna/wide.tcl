@@ -107,7 +107,6 @@ proc lna::wide_strap {info nets net y1 y2} {
     set xs {}
     foreach s [dict get $info strips] n $nets {
         if {$n ne $net} {continue}
-        set x [lindex $s 0]
         lassign $s x sy1 sy2
         rect via1 [expr {$x - 0.29}] [expr {max($y1, $sy1 + 0.03)}] [expr {$x + 0.29}] [expr {min($y2, $sy2 - 0.03)}]
         lappend xs $x

@@ -7,7 +7,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: layout extract signoff
 
 # M1 of the block at its own bias, tt and 27 C
-EXTRACT = -device nfet_01v8 -w 240 -l 0.15 -nf 96 -id 2.3m -vds 0.765 -corner tt -temp 27
+EXTRACT = -device nfet_01v8 -w 300 -l 0.15 -nf 120 -id 2.8m -vds 0.763 -corner tt -temp 27
 
 # Draw the block and write build/gds/lna.gds
 layout:

@@ -223,3 +223,88 @@ cases below, by reading and by short runs on the schematic netlist.
        fault is listed with its figures.
      - the R_f fault entries of the sizing step
      - open, not built
+
+A review of the bias change of the NF repair (both legs of the mirror
+cascoded, with the cascode gate from a follower on the diode node) found the
+cases below, by short runs on the schematic netlist of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Status
+   * - 18
+     - 5 mV less supply on M2's sources than on MBp's moves the ratio by
+       -4.5% at ss_cold and 1.62 V, and 10 mV by -9%.
+     - serious
+     - MBp's sources on the same vddv strap as M2's centre fingers, and the
+       ratio judged on the RC netlist.
+     - row mirror (dc.mirror_ratio) at 27 points in ``signoff run``
+     - covered
+   * - 19
+     - When en rises, MC2's gate capacitance lifts vcas by 0.2 V. At the
+       cold corners MF is off and R_c of 100 kohm discharges vcas with a
+       time constant of about 210 ns, so the supply current is still 4.25%
+       above its settled value at 452 ns (ff_cold, 1.62 V), against the 5%
+       of the settle row.
+     - moderate
+     - R_c cut to 25 kohm (l 3.5 um). The same probe then gave 0.83% at
+       worst, and MF takes at most about 15 uA (ff_hot, 1.98 V).
+     - settle row of the wake bench at 27 points
+     - open, no wake bench yet
+   * - 20
+     - Over 40 mismatch samples at tt and 1.8 V the ratio spans 26.44 to
+       29.83 (sigma 3.1%), and five samples lie outside 5%.
+     - moderate
+     - The ratio row holds the corners, as the requirement names them. The
+       spread is recorded in doc/lna_design.md, and idd_mc holds the current
+       of every sample.
+     - rows mirror (27 points) and idd_mc (40 samples) in ``signoff run``
+     - covered
+   * - 21
+     - With R_f halved the least gain is 16.88 dB (ff_hot, 1.62 V) and S11
+       -14.17 dB, so the R_f-halved fault survives both rows.
+     - moderate
+     - No change of the design. Both entries are written with the sizing
+       step and listed with their figures if they survive (finding 17).
+     - the two R_f fault entries
+     - open, not built
+   * - 22
+     - With M1 cut to a third, NF at ss_hot and 1.62 V is 4.43 dB on the
+       schematic, under the row, so the fault is caught only by what the
+       extraction adds.
+     - moderate
+     - The fault is simulated on the RC netlist before its entry is
+       written, and listed if it survives.
+     - the M1 fault entry
+     - open, not built
+   * - 23
+     - The ibias pin sits at 0.44 V at ss_cold and 1.62 V, against 0.53 V
+       before the change, so the bias source has less compliance.
+     - minor
+     - The pin's range (0.44 to 1.19 V) is given in the port table of
+       doc/lna_design.md.
+     - the port table
+     - covered
+   * - 24
+     - The sizes file still named the mirror 23 to 1.
+     - minor
+     - Comment corrected to 28 to 1.
+     - cells/lna/sizes.spice
+     - covered
+
+The review also worked these cases on the schematic and found them met: the
+ratio over the 27 points (27.62 to 28.37 with R_c at 100 kohm), saturation
+margins of at least 64 mV for M2 and 75 mV for MBp at 1.62 V, a phase margin
+of 55 to 60 degrees of the bias loop broken at MBp's gate with 10 fF on the
+pin (above 90 degrees with 1 pF, above 120 degrees with fc high), the same
+operating point from four of five starting states (the fifth ended at gn of
+-5.4 V, an unphysical point of the resistor model), an off current of at most 0.49 nA
+with every new device off, the wake row met in 8.6 to 33.7 ns at three
+corners, and a noise share of 0.38% from MC2 and 0.001% from MF. It ran no
+RC extraction, no wake at all 27 points and no wake over mismatch samples.

@@ -73,6 +73,23 @@ test dc-currents {a 1 kohm switched load gives 1.8 mA plus the 0.1 mA bias, and 
     list [benchdeck::agree $idd 1.9 0.01] [benchdeck::agree $ioff 3.6e-6 0.2e-6]
 } -result {1 1}
 
+# The 1 kohm load takes exactly 1.8 mA and the bias switch carries the pin current
+test dc-mirror-ratio {the mirror ratio is the load current over the pin current} -body {
+    set cells [benchdeck::stand_in \
+        "Sload vdd vss en vss switch" \
+        "Sbias vdd ibias en vss switch" \
+        "Rin rfin vss 50" \
+        "Rout rfout vss 1k" \
+        ".model switch sw vt=0.9 vh=0.1 ron=1k roff=1e12"]
+    set deck [benchdeck::assemble [benchdeck::read benches/lna/dc.sp] tt 27 1.8 $cells]
+    set output [benchdeck::simulate $deck [file join $runs dc-ratio]]
+    set ratio [benchdeck::value $output mirror_ratio]
+    set pin [benchdeck::value $output ipin_ua]
+    set hand [expr {1800.0 / $pin}]
+    puts [format "  mirror_ratio %.5f, hand 1800 uA / %.4f uA = %.5f" $ratio $pin $hand]
+    list [benchdeck::agree $pin 100 5] [benchdeck::agree $ratio $hand [expr {0.001 * $hand}]]
+} -result {1 1}
+
 puts "benches.test: noise bench against a hand calculation"
 
 # A matched noisy 50 ohm input gives F = 1 + T / 290 at the circuit temperature

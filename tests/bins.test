@@ -56,8 +56,8 @@ test bins-total-off {a total width above every bin with a finger width inside on
     danfit::kit::checkSize nfet_01v8 2000 0.15 200
 } -result 8
 
-test bins-m1 {M1's 2.5 um fingers select the bin for 1 to 3 um, not the one for its 240 um} -body {
-    list [danfit::kit::checkSize nfet_01v8 240 0.15 96] [danfit::kit::checkSize nfet_01v8 240 0.15 1]
+test bins-m1 {M1's 2.5 um fingers select the bin for 1 to 3 um, not the one for its 300 um} -body {
+    list [danfit::kit::checkSize nfet_01v8 300 0.15 120] [danfit::kit::checkSize nfet_01v8 300 0.15 1]
 } -result {32 8}
 
 test bins-lower-edge {a finger of 0.42 um passes and one of 0.4199 um fails} -body {
@@ -145,7 +145,7 @@ test bins-one-place {no project file but the session starts ngspice itself} -bod
 puts "bins.test: M1's bias against a plain deck with the kit's spinit"
 
 # M1 at the mirror's current, with V_DS at its own V_GS
-set m1 {w 240 l 0.15 nf 96 id 2.3e-3 vds 0.765 corner tt temp 27 rg 0}
+set m1 {w 300 l 0.15 nf 120 id 2.8e-3 vds 0.763 corner tt temp 27 rg 0}
 
 # A deck that sweeps M1's gate and finds the gate voltage of the current
 proc plainDeck {} {
@@ -189,7 +189,7 @@ proc plainVgs {name withInit} {
     return $vgs
 }
 
-puts "bins.test: M1 240 um in 96 fingers at 2.3 mA through danfit"
+puts "bins.test: M1 300 um in 120 fingers at 2.8 mA through danfit"
 set result [danfit::extract::run [dict merge $m1 [list quiet 1 out [file join $runs m1]]]]
 set danfitVgs [dict get $result bias vgs]
 set plain [plainVgs plain 1]

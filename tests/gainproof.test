@@ -26,7 +26,7 @@ proc size {name} {
 
 # M1 at the bias of the held-out proof, between the terminations of the case file
 set m1 [list w [size m1_w] l [size m1_l] nf [size m1_nf] \
-    id [expr {100e-6 * [size m2_w] / [size mbp_w]}] vds 0.765 \
+    id [expr {100e-6 * [size m2_w] / [size mbp_w]}] vds 0.763 \
     corner tt temp 27 terminations $cases out [file join $runs m1]]
 
 puts "gainproof.test: M1 [dict get $m1 w] um in [dict get $m1 nf] fingers at [danfit::bias::current [dict get $m1 id]], tt, 27 C"

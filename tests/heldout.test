@@ -26,9 +26,9 @@ proc size {name} {
 
 # M1 carries the mirror's current: the bias input of 100 uA times the
 # width ratio of M2 to MBp. R_f ties its drain to its gate at DC, so V_DS
-# is its own V_GS, 0.765 V at that current at tt and 27 C.
+# is its own V_GS, 0.763 V at that current at tt and 27 C.
 set m1 [list w [size m1_w] l [size m1_l] nf [size m1_nf] \
-    id [expr {100e-6 * [size m2_w] / [size mbp_w]}] vds 0.765 \
+    id [expr {100e-6 * [size m2_w] / [size mbp_w]}] vds 0.763 \
     corner tt temp 27 check $cases out [file join $runs m1]]
 
 puts "heldout.test: M1 [dict get $m1 w] um in [dict get $m1 nf] fingers at [danfit::bias::current [dict get $m1 id]], tt, 27 C"

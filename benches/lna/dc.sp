@@ -20,7 +20,9 @@ Xdut vdd 0 rfin rfout en fc ibias lna
 op
 let idd_ma = i(vsense) * 1e3
 let vrfout = v(rfout)
-print idd_ma vrfout
+let ipin_ua = i(vpin) * 1e6
+let mirror_ratio = (i(vsense) - i(vpin)) / i(vpin)
+print idd_ma vrfout ipin_ua mirror_ratio
 
 * Disabled
 alter Ven dc = 0

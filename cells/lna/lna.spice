@@ -18,10 +18,19 @@ XMPfc fcb fc vdd vdd sky130_fd_pr__pfet_01v8 w={invp_w} l={inv_l}
 
 * Current-reuse inverter with split gates
 XM1 rfout gn vss vss sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l} nf={m1_nf}
-XM2 rfout gp vddv vddv sky130_fd_pr__pfet_01v8 w={m2_w} l={m2_l} nf={m2_nf}
+XM2 dp gp vddv vddv sky130_fd_pr__pfet_01v8 w={m2_w} l={m2_l} nf={m2_nf}
 
-* Mirror diode MBp, drawn out through ibias
-XMBp ibias ibias vddv vddv sky130_fd_pr__pfet_01v8 w={mbp_w} l={mbp_l} nf={mbp_nf}
+* Cascode MC2 of M2, gate on vcas
+XMC2 rfout vcas dp vddv sky130_fd_pr__pfet_01v8 w={mc2_w} l={mc_l} nf={mc2_nf}
+
+* Mirror diode MBp and its cascode MCb, drawn out through ibias
+XMBp db ibias vddv vddv sky130_fd_pr__pfet_01v8 w={mbp_w} l={mbp_l} nf={mbp_nf}
+XMCb ibias vcas db vddv sky130_fd_pr__pfet_01v8 w={mcb_w} l={mc_l} nf={mcb_nf}
+
+* Cascode gate vcas, one V_GS below ibias, from a follower on vddv
+XMF vddv ibias vcas vss sky130_fd_pr__nfet_01v8 w={mf_w} l={mf_l}
+XRc vcas vss vss sky130_fd_pr__res_xhigh_po w={rc_w} l={rc_l}
+XCc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
 
 * Input coupling C_in, seven MIM units, bottom plate on rfin
 XCin1 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}

@@ -2,17 +2,22 @@
 * Widths and lengths in um, W is the total over all fingers.
 
 * Input nfet M1
-.param m1_w = 240 m1_l = 0.15 m1_nf = 96
+.param m1_w = 300 m1_l = 0.15 m1_nf = 120
 
-* Input pfet M2 and its mirror MBp, 23 to 1
-.param m2_w = 230 m2_l = 0.15 m2_nf = 92
+* Input pfet M2 and its mirror MBp, 28 to 1
+.param m2_w = 280 m2_l = 0.15 m2_nf = 112
 .param mbp_w = 10 mbp_l = 0.15 mbp_nf = 4
 
+* Cascodes MC2 and MCb, 28 to 1, and the follower MF with its load R_c
+.param mc2_w = 280 mc2_nf = 112 mcb_w = 10 mcb_nf = 4 mc_l = 0.25
+.param mf_w = 2 mf_l = 0.5
+.param rc_w = 0.35 rc_l = 3.5
+
 * Feedback resistor R_f and bias resistor R_B, res_xhigh_po
-.param rf_w = 2.85 rf_l = 0.62
+.param rf_w = 2.85 rf_l = 1.05
 .param rb_w = 0.35 rb_l = 14
 
-* MIM unit for C_in and C_p
+* MIM unit for C_in, C_p and C_c
 .param cmim_w = 30 cmim_l = 30
 
 * Header MH and its decoupling C_dd

@@ -35,26 +35,26 @@ The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and th
 `danfit extract` biases one nfet_01v8 or pfet_01v8 of the kit at a drain current that you give, sweeps the source admittance seen by its gate with `.noise`, and fits the noise parameters F_op, R_n and Y_op = G_op + jB_op by the method of Chapter 2, Low-Noise Amplifiers, section 2.1. `make extract` runs it for M1 at its own bias in the block:
 
 ```
-bin/danfit extract -device nfet_01v8 -w 240 -l 0.15 -nf 96 -id 2.3m -vds 0.765 -corner tt -temp 27 -out build/danfit/m1
+bin/danfit extract -device nfet_01v8 -w 300 -l 0.15 -nf 120 -id 2.8m -vds 0.763 -corner tt -temp 27 -out build/danfit/m1
 ```
 
 It printed this table (a `make extract` run of 2026-12-23, with lib/danfit as of this section's commit):
 
 ```
-nfet_01v8  W 240 um  L 0.15 um  nf 96  at 2.3 mA, V_DS 0.765 V, tt, 27 C, 915 MHz
-bias      V_GS 0.7648 V  I_D 2.3 mA (+0.0000%)  gm 32.111 mS  gds 1.676 mS  C_gg 169.4 fF  f_T 30.18 GHz
+nfet_01v8  W 300 um  L 0.15 um  nf 120  at 2.8 mA, V_DS 0.763 V, tt, 27 C, 915 MHz
+bias      V_GS 0.7630 V  I_D 2.8 mA (+0.0000%)  gm 39.360 mS  gds 2.053 mS  C_gg 211.3 fF  f_T 29.64 GHz
 
 gate      fit          F_op   NF_op      R_n     G_op     B_op |Gamma_op|   angle     G_n1  G_gamma  B_gamma  residual
                                  dB      ohm       mS       mS                deg       mS       mS       mS        dB
-intrinsic reference  1.0227   0.098    53.03   0.2120  -1.6780     0.9792    9.59  0.00238  0.00211   1.6780  1.68e-09
-intrinsic linear     1.0227   0.098    53.03   0.2120  -1.6780     0.9792    9.59  0.00238  0.00211   1.6780  1.48e-09
-                    R_g 0 ohm, 169 coarse and 81 fine points, extension none, optimum inside the fine pass, B_op spread 8.3e-10 mS
-drawn     reference  1.0486   0.206    55.92   0.4249  -1.5913     0.9586    9.10  0.01009  0.00957   1.5913  1.64e-10
-drawn     linear     1.0486   0.206    55.92   0.4249  -1.5913     0.9586    9.10  0.01009  0.00957   1.5913  1.64e-10
-                    R_g 2.79 ohm, 169 coarse and 81 fine points, extension none, optimum inside the fine pass, B_op spread 1.3e-12 mS
+intrinsic reference  1.0255   0.110    43.18   0.2926  -2.1027     0.9715   12.01  0.00370  0.00316   2.1027  1.53e-09
+intrinsic linear     1.0255   0.110    43.18   0.2926  -2.1027     0.9715   12.01  0.00370  0.00316   2.1027  1.54e-09
+                    R_g 0 ohm, 169 coarse and 81 fine points, extension none, optimum inside the fine pass, B_op spread 1.2e-09 mS
+drawn     reference  1.0505   0.214    45.49   0.5427  -1.9959     0.9477   11.41  0.01339  0.01254   1.9959  2.67e-12
+drawn     linear     1.0505   0.214    45.49   0.5427  -1.9959     0.9477   11.41  0.01339  0.01254   1.9959  2.71e-12
+                    R_g 2.23 ohm, 169 coarse and 81 fine points, extension none, optimum inside the fine pass, B_op spread 8.8e-13 mS
 
-ngspice .sp (drawn gate), for information only: NFmin 0.181 dB, Rn 45.02 ohm, NF at 50 ohm 2.804 dB
-danfit .noise (drawn gate): NF_op 0.206 dB, NF at 50 ohm 3.278 dB
+ngspice .sp (drawn gate), for information only: NFmin 0.189 dB, Rn 36.75 ohm, NF at 50 ohm 2.415 dB
+danfit .noise (drawn gate): NF_op 0.214 dB, NF at 50 ohm 2.834 dB
 ngspice's .sp noise leaves out the model's flicker noise and is referred to the circuit
 temperature, not to 290 K, so its figures lie below the .noise extraction.
 ```
@@ -78,7 +78,7 @@ The options are listed below. Widths and lengths are in micrometres, and every v
 
 A run is one ngspice process with one thread, in its own folder, that loads the kit's combined library once. The deck holds a copy of the device for each gate variant and one more for `.sp`, all on one gate and drain bias fed through 1 H chokes. The couplers are sized for 0.1 milliohm at the analysis frequency instead of the 1 F of a textbook bench, because a 1 F capacitor next to a source of a few kilohms leaves ngspice's noise solve ill-conditioned (the fit residual at M1 was 7e-4 dB with 1 F and 2e-9 dB with 1.7 uF). The deck's `.control` block does every stage and prints each result as `name = value`, and Tcl reads only the names that it expects. A missing or garbled line, an ngspice error, or a current that no gate voltage up to 1.8 V reaches stops the run with a one-line reason.
 
-Every run folder gets the kit's own ngspice init, libs.tech/ngspice/spinit, copied in as .spiceinit, which ngspice reads before any init named by SPICE_USERINIT_DIR or HOME. It sets `ngbehavior=hsa`, under which ngspice bins a device with fingers on its finger width W/nf, as the kit intends and as `signoff` runs the block. Without it ngspice 45 bins on the total width, and M1 (96 fingers of 2.5 um) falls into the bin for 7 um and wider: at V_GS 0.7468 V and V_DS 0.74 V it carries 2.30 mA there against 1.745 mA in its own bin. A kit whose init sets no such behaviour fails the run. The tests' bench decks and benches/lna/run.tcl start ngspice through the same procedure, `danfit::session::batch`. A run that `signoff` starts keeps the init that `signoff` names, and tests/bins.test holds M1's gate voltage from danfit within 0.1% of a plain deck run with the kit's spinit.
+Every run folder gets the kit's own ngspice init, libs.tech/ngspice/spinit, copied in as .spiceinit, which ngspice reads before any init named by SPICE_USERINIT_DIR or HOME. It sets `ngbehavior=hsa`, under which ngspice bins a device with fingers on its finger width W/nf, as the kit intends and as `signoff` runs the block. Without it ngspice 45 bins on the total width, and M1 as it was then drawn (240 um in 96 fingers of 2.5 um) fell into the bin for 7 um and wider: at V_GS 0.7468 V and V_DS 0.74 V it carried 2.30 mA there against 1.745 mA in its own bin. A kit whose init sets no such behaviour fails the run. The tests' bench decks and benches/lna/run.tcl start ngspice through the same procedure, `danfit::session::batch`. A run that `signoff` starts keeps the init that `signoff` names, and tests/bins.test holds M1's gate voltage from danfit within 0.1% of a plain deck run with the kit's spinit.
 
 1. The gate voltage comes from a DC sweep of V_GS at the drain voltage, then five Newton steps on the operating point. The run fails unless the current lies within 0.1% of the target.
 2. The source is a 1 A Norton source with G_s as a resistor at the circuit temperature and B_s as a capacitor or an inductor. F at a point is 1 plus the rest of the output noise over the source resistor's share, referred to 290 K, as in the block's noise bench.
@@ -88,7 +88,7 @@ Every run folder gets the kit's own ngspice init, libs.tech/ngspice/spinit, copi
 
 The uncorrelated form of the feedback paper, section 3 (R_n, G_n1 and Y_gamma = G_gamma + jB_gamma) is printed beside the fitted parameters. Every parameter is given for the intrinsic device and for the device with its drawn gate resistance, because the kit's cards carry none. danfit reports the second.
 
-ngspice's own NFmin, Rn and NF at 50 ohm from `.sp` are printed for information only. They leave out the model's flicker noise and are referred to the circuit temperature, so they lie below the extraction. For M1 above, NF at 50 ohm is 2.80 dB from `.sp` against 3.28 dB from `.noise`.
+ngspice's own NFmin, Rn and NF at 50 ohm from `.sp` are printed for information only. They leave out the model's flicker noise and are referred to the circuit temperature, so they lie below the extraction. For M1 above, NF at 50 ohm is 2.42 dB from `.sp` against 2.83 dB from `.noise`.
 
 The run writes extract.sp, ngspice.log and ngspice.err, results.csv (one row for each gate variant and fit), grid.csv (every grid point), sparam.csv (S, Y, Z and ABCD), gains.csv (the gain cases and the terminations) and, with -check, check.csv into a folder named DIR.partial, and renames it to DIR only after the last stage. A run that fails leaves its DIR.partial with the deck and the logs, and no result file.
 
@@ -98,7 +98,7 @@ The run writes extract.sp, ngspice.log and ngspice.err, results.csv (one row for
 
 ### The held-out proof
 
-tests/heldout.test extracts M1 at the size in cells/lna/sizes.spice and at the mirror's current (100 uA times the width ratio of M2 to MBp), with V_DS at its own V_GS of 0.765 V because R_f ties its drain to its gate. It runs F directly at the 12 source impedances of tests/cases/heldout/m1.txt, which lie off every grid point and of which nine have |Im Gamma_s| of 0.3 or more, and compares them with eq. (2.1) in its standard form (F_op and |Gamma_op| squared, where the chapter's printing shows F_0 and |Gamma_0P|). The proof holds when every point lies within 0.25 dB. The planted fault tests/faults/conjugate_gamma1.patch conjugates Gamma_1 in eq. (2.1), and its [[fault]] entry in signoff/lna.toml runs this test.
+tests/heldout.test extracts M1 at the size in cells/lna/sizes.spice and at the mirror's current (100 uA times the width ratio of M2 to MBp), with V_DS at its own V_GS of 0.763 V because R_f ties its drain to its gate. It runs F directly at the 12 source impedances of tests/cases/heldout/m1.txt, which lie off every grid point and of which nine have |Im Gamma_s| of 0.3 or more, and compares them with eq. (2.1) in its standard form (F_op and |Gamma_op| squared, where the chapter's printing shows F_0 and |Gamma_0P|). The proof holds when every point lies within 0.25 dB. The planted fault tests/faults/conjugate_gamma1.patch conjugates Gamma_1 in eq. (2.1), and its [[fault]] entry in signoff/lna.toml runs this test.
 
 ### S-parameters and gains
 
@@ -119,19 +119,19 @@ For M1 above, the same `make extract` run printed this part of the table:
 ```
 S-parameters of the drawn gate at 915 MHz, 50 ohm
               S11             S21             S12             S22
-mag, deg       0.9964  -12.24  2.9091  170.99  0.0311   82.19  0.8423   -6.47
-K 0.02892 and |Delta| 0.8412, so the device is not unconditionally stable.
-Its maximum stable gain |S21/S12| is 19.71 dB.
-U is 36.62, which puts no bound on how far (2-4) lies from (2-3).
+mag, deg       0.9944  -15.97  3.4878  168.77  0.0380   80.01  0.8078   -8.98
+K 0.02855 and |Delta| 0.8056, so the device is not unconditionally stable.
+Its maximum stable gain |S21/S12| is 19.63 dB.
+U is 27.55, which puts no bound on how far (2-4) lies from (2-3).
 
 case          Gamma_1         Gamma_2         |Gamma_in| |Gamma_out|    (2-4)    (2-3)       NF
               mag, deg        mag, deg                                     dB       dB       dB
-50 ohm         0.0000    0.00  0.0000    0.00     0.9964      0.8423     9.28     9.28    3.278
-gain match    not defined, because K 0.02892 is below 1
-noise match    0.9586    9.10  0.8423    6.47     1.0387      0.8105 unstable unstable    0.206
+50 ohm         0.0000    0.00  0.0000    0.00     0.9944      0.8078    10.85    10.85    2.834
+gain match    not defined, because K 0.02855 is below 1
+noise match    0.9477   11.41  0.8078    8.98     1.0600      0.8335 unstable unstable    0.214
 ```
 
-M1 is far from unconditionally stable at 915 MHz, and U is much larger than 1, so the unilateral figures say nothing about the exact gain. The noise match puts S22* on the output, which makes |Gamma_in| 1.04, so that pair is unstable and has neither a unilateral nor an exact gain.
+M1 is far from unconditionally stable at 915 MHz, and U is much larger than 1, so the unilateral figures say nothing about the exact gain. The noise match puts S22* on the output, which makes |Gamma_in| 1.06, so that pair is unstable and has neither a unilateral nor an exact gain.
 
 With `-terminations FILE`, the deck also holds one copy of the device for each pair of the file, driven by a source of 1 V EMF through Z_1 and loaded by Z_2, both built from an ideal resistor and an ideal inductor or capacitor. The nodes between a coupler and a series capacitor are held at DC through 1 H chokes. One `.ac` run at the analysis frequency gives the load voltage V_L, and the gain 4 Re(Z_1) Re(1/Z_2) |V_L|^2 / |E|^2 is printed beside (2-3) from S with the difference in dB. An unstable pair is not compared.
 
@@ -145,11 +145,11 @@ With `-terminations FILE`, the deck also holds one copy of the device for each p
 | Constant unilateral G | each step of -gain in dB below the maximum of (2-4) (default 1, 3, 6 and 10) | (2-4) with Gamma_2 = S22*, as in Fig. 2.3 |
 | Source stability | once | the Gamma_1 where abs(Gamma_out) = 1, with the side where it is below 1 |
 
-The option -points sets the number of samples on each circle (default 360), and -out puts the output in a folder other than the run's. The command writes circles.csv (centre and radius, for each NF and G circle the largest |Gamma_out| along it and the share of its points where |Gamma_out| lies below 1, and for each G circle |Gamma_in| with Gamma_2 = S22*, the share of its points that are stable and the range of (2-3) over those points) and the chart smith.png with Gamma_op, S11* and the 50 ohm centre marked. Because the items of a large device crowd near the rim, smith_zoom.png shows the same chart in a square window around them. The chart of M1 is build/danfit/m1/smith.png, and for that run it shows the following. The four NF circles close in on Gamma_op (0.959 at 9.1 degrees) near the rim, and the four G circles shrink onto S11* (0.996 at 12.2 degrees). The source stability circle (centre 0.944+0.478j, radius 0.317) holds S11* and the three smaller G circles, and inside it |Gamma_out| exceeds 1. The largest G circle, 10 dB below the maximum, reaches out of it, so that 34% of its points have |Gamma_out| below 1. Gamma_op lies just outside the stability circle, where |Gamma_out| is 0.81, but the smallest NF circle crosses into it. Only 62% of that circle keeps |Gamma_out| below 1, and the largest |Gamma_out| on it is 3.11. Every G circle has |Gamma_in| 1.04 with Gamma_2 = S22*, so none of its points is a stable termination, and circles.csv says so.
+The option -points sets the number of samples on each circle (default 360), and -out puts the output in a folder other than the run's. The command writes circles.csv (centre and radius, for each NF and G circle the largest |Gamma_out| along it and the share of its points where |Gamma_out| lies below 1, and for each G circle |Gamma_in| with Gamma_2 = S22*, the share of its points that are stable and the range of (2-3) over those points) and the chart smith.png with Gamma_op, S11* and the 50 ohm centre marked. Because the items of a large device crowd near the rim, smith_zoom.png shows the same chart in a square window around them. The chart of M1 is build/danfit/m1/smith.png, and for that run it shows the following. The four NF circles close in on Gamma_op (0.948 at 11.4 degrees) near the rim, and the four G circles shrink onto S11* (0.994 at 16.0 degrees). The source stability circle (centre 0.911+0.587j, radius 0.390) holds S11* and the three smaller G circles, and inside it |Gamma_out| exceeds 1. The largest G circle, 10 dB below the maximum, reaches out of it, so that 37% of its points have |Gamma_out| below 1. Gamma_op lies just outside the stability circle, where |Gamma_out| is 0.83, but the smallest NF circle crosses into it. Only 61% of that circle keeps |Gamma_out| below 1, and the largest |Gamma_out| on it is 2.96. Every G circle has |Gamma_in| 1.06 with Gamma_2 = S22*, so none of its points is a stable termination, and circles.csv says so.
 
 ### The gain proof
 
-tests/gainproof.test extracts M1 at the bias of the held-out proof with the terminations of tests/cases/gains/m1.txt. The source of the first pair is 1/Y_op of M1 with a load of 30 - j40 ohm (Gamma_2 = -0.5j), and three more pairs are resistive, capacitive and mixed. The last pair puts S22* on the output of the noise match and must come out unstable. The proof holds when (2-3) from `.sp` lies within 0.3 dB of the terminated `.ac` run at every stable pair. In the `tclsh tests/gainproof.test` run of this section's commit, the largest difference was -7.1e-7 dB, at the pair whose source is Gamma_op, and the pair with S22* on the output came out unstable with |Gamma_in| 1.04. The test also swaps the ports of S, and the proof must then fail. It did, with two pairs left stable and the worst 40 dB off.
+tests/gainproof.test extracts M1 at the bias of the held-out proof with the terminations of tests/cases/gains/m1.txt. The source of the first pair is 1/Y_op of M1 with a load of 30 - j40 ohm (Gamma_2 = -0.5j), and three more pairs are resistive, capacitive and mixed. The last pair puts S22* on the output of the noise match and must come out unstable. The proof holds when (2-3) from `.sp` lies within 0.3 dB of the terminated `.ac` run at every stable pair. In the `tclsh tests/all.tcl` run of this section's commit, the largest difference was -5.3e-7 dB, at the pair whose source is Gamma_op, and the pair with S22* on the output came out unstable with |Gamma_in| 1.06. The test also swaps the ports of S, and the proof must then fail. It did, with two pairs left stable and the worst 40.2 dB off.
 
 ## The block
 
@@ -158,12 +158,12 @@ The design, its sizes and the reasons for them are in doc/lna_design.md. The ben
 | Bench | Analyses | Figures |
 |---|---|---|
 | benches/lna/ac.sp | .ac from 860 to 960 MHz in 10 MHz steps and at 915 MHz, 50 ohm port, 0.2 pF load | ac.s11_max_db, ac.gain_db |
-| benches/lna/noise.sp | .noise at 915 MHz, NF referred to a 290 K source | noise.nf_db, noise.rf_share, noise.wire_share |
-| benches/lna/dc.sp | Operating point with en high, then with en low | dc.idd_ma, dc.ioff_ua |
+| benches/lna/noise.sp | .noise at 915 MHz, NF referred to a 290 K source | noise.nf_db, noise.rf_share, noise.wire_share, noise.share_* |
+| benches/lna/dc.sp | Operating point with en high, then with en low | dc.idd_ma, dc.ipin_ua, dc.mirror_ratio, dc.ioff_ua |
 
-ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs the ac and noise benches as commands through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. The dc bench stays a plain deck, because no DC current flows in R_f or R_B.
+ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs the ac and noise benches as commands through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. On every netlist it prints the noise budget (benches/lna/shares.tcl): the shares of the output noise power from the source (share_source), M1 (share_m1, with its 1/f part in share_m1_flicker), M2 (share_m2), R_f's body and heads (share_rf_body, share_rf_heads), the wires (share_wires) and the rest (share_rest). The groups are taken from the netlist's nets, so they hold on the renumbered RC netlist too, and they must add up to the total. noise_shares.txt in the run folder gives each group's share and term count. The dc bench stays a plain deck. R_f and R_B carry no DC current, and R_c's few microamperes set only the cascode gate that both legs share.
 
-signoff/lna.toml adds one row of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget.
+signoff/lna.toml adds two rows of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget, and dc.mirror_ratio, (idd - I_pin) / I_pin with I_pin read through a 0 V source in the bench's sink, within 5% of the drawn 28 at every corner and supply.
 
 While you design, `signoff sim signoff/lna.toml ac --schematic --corner tt` runs one bench on the schematic and prints what it measures.
 

@@ -1,6 +1,6 @@
 # 915 MHz LNA design notes
 
-The block is a current-reuse inverter with split gates and resistive shunt feedback. M1 (nfet) and M2 (pfet) share one bias current and both amplify. The nfet gate gn self-biases through the feedback resistor R_f, so M1 sits diode-connected at DC and rfout equals gn. The pfet gate gp is AC-coupled from gn through C_p and biased from the mirror diode MBp through R_B, so M2's current follows the 100 uA drawn out of the ibias pin. A pfet header MH switches the inverter's supply vddv, and C_dd keeps vddv quiet at 915 MHz.
+The block is a current-reuse inverter with split gates and resistive shunt feedback. M1 (nfet) and M2 (pfet) share one bias current and both amplify. The nfet gate gn self-biases through the feedback resistor R_f, so M1 sits diode-connected at DC and rfout equals gn. The pfet gate gp is AC-coupled from gn through C_p and biased from the mirror diode MBp through R_B. M2 and MBp each drive a cascode (MC2 and MCb) whose gates sit on vcas, so both carry the same V_SD and M2's current follows the 100 uA drawn out of the ibias pin at 28 times. A pfet header MH switches the inverter's supply vddv, and C_dd keeps vddv quiet at 915 MHz.
 
 The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, which the layout script reads too.
 
@@ -14,18 +14,22 @@ The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, whic
 | rfout | output | Drives 0.2 pF |
 | en | input | High to enable |
 | fc | input | High during fast-charge |
-| ibias | output | Mirror diode node, from which 100 uA is drawn |
+| ibias | output | Mirror diode node, from which 100 uA is drawn. It sits at 0.44 V (ss_cold, 1.62 V) to 1.19 V (ff_hot, 1.98 V) on the schematic, so the bias source must comply down to 0.44 V |
 
 ## Sizes
 
 | Element | Device | Size |
 |---|---|---|
-| M1 | nfet_01v8 | 240 um in 96 fingers of 2.5 um, L 0.15 um |
-| M2 | pfet_01v8 | 230 um in 92 fingers of 2.5 um, L 0.15 um |
-| MBp | pfet_01v8 | 10 um in 4 fingers of 2.5 um, L 0.15 um (1:23 to M2) |
+| M1 | nfet_01v8 | 300 um in 120 fingers of 2.5 um, L 0.15 um |
+| M2 | pfet_01v8 | 280 um in 112 fingers of 2.5 um, L 0.15 um |
+| MBp | pfet_01v8 | 10 um in 4 fingers of 2.5 um, L 0.15 um (1:28 to M2) |
+| MC2, MCb | pfet_01v8 | cascodes of M2 and MBp, 280 um in 112 fingers and 10 um in 4, L 0.25 um |
+| MF | nfet_01v8 | follower that sets vcas, 2 um, L 0.5 um |
+| R_c | res_xhigh_po | follower load, w 0.35 um, l 3.5 um, about 25 kohm |
+| C_c | cap_mim_m3_1 | one unit of 30 x 30 um on vcas, 1.8 pF |
 | C_in | cap_mim_m3_1 | seven units of 30 x 30 um, 12.6 pF |
 | C_p | cap_mim_m3_1 | two units of 30 x 30 um, 3.6 pF |
-| R_f | res_xhigh_po | w 2.85 um, l 0.62 um, 491 ohm at 25 C, 558 ohm at -40 C and 429 ohm at 85 C with the body tempco |
+| R_f | res_xhigh_po | w 2.85 um, l 1.05 um, 799 ohm at 25 C, 918 ohm at -40 C and 694 ohm at 85 C with the body tempco |
 | R_B | res_xhigh_po | w 0.35 um, l 14 um, about 100 kohm |
 | MH | pfet_01v8 | 1000 um in 100 fingers, L 0.25 um |
 | C_dd | nfet_01v8 as MOS capacitor | 600 um in 120 fingers, L 4 um, about 20 pF |
@@ -169,9 +173,78 @@ The worst values below are from the CI run on a clean clone of main at 8e0d717 (
 
 NF is over 4.5 dB at six of the 27 points: 4.94, 4.74 and 4.57 dB at ss_hot (1.62, 1.8 and 1.98 V), 4.78 and 4.56 dB at tt_hot (1.62 and 1.8 V) and 4.65 dB at ff_hot and 1.62 V. At tt and 1.8 V it is 3.78 dB, with S11 -13.17 dB, gain 17.70 dB and 2.61 mA. The hot corners lose NF to the channel noise and to the lower R_f that the tempco gives. The current at the hot corners is set by the uncorrected mirror, and the trade of NF against current over the corners is left to the sizing step, with the current held inside the idd row.
 
-## Bias current
+## Bias
 
-The mirror is not corrected yet. MBp's drain sits at V_SG while M2's sits at vddv - V_GS1, so with L = 0.15 um the ratio moves with the corner, and the supply current at 1.8 V ranges from 2.16 mA (ss_cold) to 3.20 mA (ff_hot) on the RC netlist, against 2.4 mA for an exact 1:23 ratio plus the 0.1 mA reference. A replica leg or cascode that holds the ratio within 5% is still to be designed, and signoff/pending lists it. MBp sits at the centre of the M2 row on the same switched-supply bus as M2's sources. In the dc bench's deck of the CI run at tt and 1.8 V, rerun with `print all` after the enabled operating point, the vddv pieces spread over 7.6 mV, the vdd net drops by at most 3.2 mV and the vss pieces rise by at most 2.3 mV, against 67, 83 and 32 mV on the second layout.
+MBp is the mirror diode, with its gate on ibias, and the bias source draws 100 uA out of that pin. Without cascodes MBp's drain sat at its own V_SG while M2's sat at vddv - V_GS1, so the ratio moved with the corner and the supply current at 1.8 V ran from 2.16 mA (ss_cold) to 3.20 mA (ff_hot) on the RC netlist. A cascode on MBp alone cannot follow M2's drain, because that drain lies 0.27 V below MBp's at ss_cold and 1.62 V and 0.35 V above it at ff_hot and 1.8 V. Both legs are therefore cascoded. M2 drives the internal net dp and MBp drives db, and the cascodes MC2 and MCb carry them to rfout and ibias. Both cascodes have their gates on vcas and the same current density, so dp and db sit one cascode V_SG above vcas, and M2 and MBp see the same V_SD whatever rfout does.
+
+vcas must sit low enough to leave MBp and M2 in saturation and high enough to keep MCb out of triode, and that window moves with the corner. The follower MF (gate on ibias, drain on vddv) puts vcas one nfet V_GS below the diode node, so V_SD of MBp is about that V_GS less the cascode's body effect. At the cold corners MF is cut off and R_c holds vcas at VSS, which still leaves M2 66 mV above its saturation voltage at ss_cold and 1.62 V. C_c keeps vcas quiet at 915 MHz. The follower branch sits on vddv, so en turns it off with the header. It takes vcas / R_c, at most about 15 uA (ff_hot, 1.98 V), which is counted in idd and in the ratio.
+
+The dc bench reads the pin current through Vpin in the bench's sink and prints dc.mirror_ratio = (idd - I_pin) / I_pin, from pin currents because the extracted netlist renumbers the devices. signoff/lna.toml holds it within 5% of the drawn 28 (26.6 to 29.4) at every corner and supply as a row of the block's own. tests/benches.test checks the formula against a stand-in whose load takes exactly 1.8 mA.
+
+| Netlist | Ratio over the 27 points | idd at 1.8 V |
+|---|---|---|
+| Schematic, `signoff sim signoff/lna.toml dc --schematic --at vdd=1.62,1.8,1.98 --samples 0` | 27.62 (ss_cold, 1.62 V) to 28.54 (ff_hot, 1.98 V) | 2.81 to 2.95 mA |
+
+The forms that were tried on the schematic before this one, each with the same ratio row at the 27 points, are listed below.
+
+| Cascode gate from | Cascode L (um) | Ratio | Note |
+|---|---|---|---|
+| pfet diode MCg (0.42 um, L 2 um) and 100 kohm to VSS | 0.15 | 26.59 to 30.46 | V_SD of MBp 0.22 to 0.51 V, as the diode's V_SG tracks the cascode's poorly |
+| nfet follower from ibias | 0.15 | 26.68 to 29.81 | the short cascodes' DIBL leaves 52 mV between the legs at ff_hot, 1.98 V |
+| nfet follower from ibias | 0.5 | 27.66 to 28.31 | M2 at 0.14 V of V_SD at ss_cold, 1.62 V, in triode |
+| nfet follower from ibias (taken) | 0.25 | 27.62 to 28.54 | |
+
+The ratio is sensitive to any difference in supply drop between MBp's and M2's sources. On the schematic, 5 mV less on M2's sources moved it by -4.5% at ss_cold and 1.62 V. MBp therefore sits at the centre of the M2 row on the same vddv strap as M2's centre fingers, and the row is judged on the RC netlist. Mismatch spreads the ratio more than the corners do: 40 samples at tt and 1.8 V on the schematic gave 26.44 to 29.83 (sigma 3.1%), so five samples lie outside 5%. The row is a corner row, as the requirement names the corners, and the mismatch of the current itself is held by idd_mc.
+
+## Noise budget and the NF repair
+
+The noise bench prints the share of the output noise power from each group of noise sources (see the README's section on the block). On the RC netlist of the CI run at cafccc5, with M1 at 240 um, the uncorrected mirror and R_f at l = 0.62 um, NF missed 4.5 dB at six of the 27 points, worst 4.94 dB at ss_hot and 1.62 V. The shares there, computed by benches/lna/shares.tcl from that run's noise terms (build/signoff/lna/spec/noise/ss_hot_vdd_1.62), were these.
+
+| Group | Share at ss_hot, 1.62 V (%) |
+|---|---|
+| Source | 36.85 |
+| M1 (of it 1/f) | 35.03 (4.12) |
+| M2 | 11.49 |
+| R_f body and heads | 9.66 and 2.06 |
+| Wires | 4.61 |
+| Rest | 0.31 |
+
+For 4.5 dB the noise other than the source's had to fall by 14% relative to the source's. Two levers were out of reach with that bias. More current bought about 0.6 dB per mA at ss_hot, but the mirror gave ff_hot 40% more current than ss_hot, and ff_hot stood at 3.21 mA against the 3.5 mA row. A larger R_f cost S11 at ff_cold. Holding the ratio with the cascoded mirror (see "Bias") removes the first limit, because every corner then carries about the typical current. The cascode also takes M2's drain capacitance and output conductance off rfout, which raised the loop gain. On the schematic that moved the worst S11 from -12.61 to -17.65 dB with the same R_f, and the margin was spent on R_f and M1.
+
+`danfit extract` gave the noise parameters of M1 and M2 at their bias in the block at the hot corners (drawn gate, `-id 2.76m` at ss, `-id 2.82m` at ff, 85 C, V_DS from the schematic's operating point).
+
+| Device | Corner | V_DS (V) | gm (mS) | R_n (ohm) | F_op (dB) | NF at 50 ohm (dB) |
+|---|---|---|---|---|---|---|
+| M1, 240 um in 96 fingers | ss, 85 C | 0.764 | 32.51 | 71.78 | 0.249 | 3.885 |
+| M1, 300 um in 120 fingers | ss, 85 C | 0.764 | 34.59 | 64.73 | 0.271 | 3.635 |
+| M1, 240 um in 96 fingers | ff, 85 C | 0.715 | 34.10 | 62.97 | 0.241 | 3.559 |
+| M1, 300 um in 120 fingers | ff, 85 C | 0.715 | 35.88 | 56.83 | 0.263 | 3.325 |
+| M2, 280 um in 112 fingers | ss, 85 C | 0.35 | 17.55 | 89.85 | 0.312 | 4.491 |
+| M2, 280 um in 112 fingers | ss, 85 C | 0.60 | 18.37 | 85.71 | 0.306 | 4.360 |
+| M2, 280 um in 112 fingers | ff, 85 C | 0.32 | 17.04 | 114.52 | 0.384 | 5.200 |
+
+At the same current the wider M1 has 6% more gm and 10% less R_n, so it is taken. M2 loses 4.5% of gm at the 0.35 V of V_SD that the cascode leaves it, against 0.6 V, which costs little because M2 gives about a third of the device noise.
+
+Each candidate below was run on the schematic with `signoff sim signoff/lna.toml ac noise dc --schematic --at vdd=1.62,1.8,1.98 --samples 0` at the 27 points, on a copy of the project with the sizes file changed as shown, and again with R_f halved (w 5.73 um, the kit's next width) for the least gain. Every cascoded candidate has the mirror as taken, 28 to 1.
+
+| Candidate | Worst S11 (dB) | Least gain (dB) | NF ss_hot 1.62 V | NF ff_hot 1.8 V | NF ff_hot 1.98 V | idd tt, 1.8 V (mA) | Least gain, R_f halved (dB) |
+|---|---|---|---|---|---|---|---|
+| No cascode, M1 240 um, R_f l 0.62 um | -12.61 (ff_cold 1.62 V) | 16.45 (ff_hot 1.62 V) | 4.51 | 3.98 | 3.78 | 2.64 | 11.96 |
+| Cascode, M1 240 um, R_f l 0.62 um | -17.65 (ss_hot 1.98 V) | 18.37 (ff_hot 1.62 V) | 4.29 | 4.18 | 4.15 | 2.89 | no valid run |
+| Cascode, M1 240 um, R_f l 0.90 um | -19.07 (ff_cold 1.62 V) | 20.50 (ff_hot 1.62 V) | 3.92 | 3.81 | 3.79 | 2.89 | 15.89 |
+| Cascode, M1 240 um, R_f l 1.05 um | -16.38 (ff_cold 1.62 V) | 21.29 (ff_hot 1.62 V) | 3.80 | 3.69 | 3.67 | 2.89 | 16.94 |
+| Cascode, M1 300 um, R_f l 0.62 um | -16.77 (ff_cold 1.98 V) | 18.38 (ff_hot 1.62 V) | 4.14 | 4.03 | 4.00 | 2.89 | 13.34 |
+| Cascode, M1 300 um, R_f l 0.70 um | -17.79 (ff_cold 1.98 V) | 19.08 (ff_hot 1.62 V) | 4.01 | 3.90 | 3.87 | 2.89 | 14.21 |
+| Cascode, M1 300 um, R_f l 0.90 um | -17.39 (ff_cold 1.98 V) | 20.40 (ff_hot 1.62 V) | 3.79 | 3.69 | 3.66 | 2.89 | 15.92 |
+| Cascode, M1 300 um, R_f l 1.05 um (taken) | -15.48 (ff_cold 1.62 V) | 21.19 (ff_hot 1.62 V) | 3.66 | 3.56 | 3.53 | 2.89 | 16.98 |
+| Cascode, M1 300 um, R_f l 1.20 um | -13.74 (ff_cold 1.62 V) | 21.76 (ff_hot 1.62 V) | 3.58 | 3.48 | 3.45 | 2.89 | 17.80 |
+| Cascode, M1 300 um, M2 and MC2 300 um (30 to 1), R_f l 1.05 um | -15.34 (ff_cold 1.62 V) | 21.28 (ff_hot 1.62 V) | 3.57 | 3.47 | 3.44 | 3.09 | 17.13 |
+
+The runs with R_c at 100 kohm and at 25 kohm differ by at most 0.01 dB, and the table's taken row is the one with 25 kohm. With R_f halved at l = 0.62 um in the cascoded block, the ac bench's operating point at tt_hot and 1.8 V converged to an unphysical solution (gn at -4.3 V), so that run gives no figure.
+
+The schematic NF was 0.43 dB below the RC netlist's at ss_hot and 1.62 V before the repair, so R_f at l = 1.05 um and M1 at 300 um leave the most margin that S11 allows after extraction, where S11 at ff_cold lost about 2.4 dB. A longer R_f (1.20 um) would gain 0.08 dB of NF and leave about 1.3 dB of S11 after extraction. A ratio of 30 would gain 0.09 dB for 0.2 mA more, and was left for the margin of the current row.
+
+The specification's R_f-halved fault fails the gain row only with R_f at l = 0.70 um or shorter, where the least gain stays under about 19.2 dB (14.21 dB with R_f halved at l = 0.70 um). Those candidates leave NF at 4.01 dB or more at ss_hot and 1.62 V on the schematic, about 4.45 dB after extraction, so they do not meet the rows equally. With the taken sizes the least gain with R_f halved is 16.98 dB, and the fault survives. The gain is not lowered for the fault, and design review finding 17 records the figures.
 
 ## Feedback resistor
 

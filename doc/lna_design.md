@@ -1,6 +1,6 @@
 # 915 MHz LNA design notes
 
-The block is a current-reuse inverter with split gates and resistive shunt feedback. M1 (nfet) and M2 (pfet) share one bias current and both amplify. The nfet gate gn self-biases through the feedback resistor R_f, so M1 sits diode-connected at DC and rfout equals gn. The pfet gate gp is AC-coupled from gn through C_p and biased from the mirror diode MBp through R_B, so M2's current follows the 100 uA drawn out of the ibias pin. A pfet header MH switches the inverter's supply vddv, and C_dd keeps vddv quiet at 915 MHz.
+The block is a current-reuse inverter with split gates and resistive shunt feedback. M1 (nfet) and M2 (pfet) share one bias current and both amplify. The nfet gate gn self-biases through the feedback resistor R_f, so M1 sits diode-connected at DC and rfout equals gn. The pfet gate gp is AC-coupled from gn through C_p and biased from the mirror diode MBp through R_B. M2 and MBp each drive a cascode (MC2 and MCb) whose gates sit on vcas, so both carry the same V_SD and M2's current follows the 100 uA drawn out of the ibias pin at 28 times. A pfet header MH switches the inverter's supply vddv, and C_dd keeps vddv quiet at 915 MHz.
 
 The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, which the layout script reads too.
 
@@ -14,18 +14,22 @@ The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, whic
 | rfout | output | Drives 0.2 pF |
 | en | input | High to enable |
 | fc | input | High during fast-charge |
-| ibias | output | Mirror diode node, from which 100 uA is drawn |
+| ibias | output | Mirror diode node, from which 100 uA is drawn. It sits at 0.44 V (ss_cold, 1.62 V) to 1.19 V (ff_hot, 1.98 V) on the schematic, so the bias source must comply down to 0.44 V |
 
 ## Sizes
 
 | Element | Device | Size |
 |---|---|---|
-| M1 | nfet_01v8 | 240 um in 96 fingers of 2.5 um, L 0.15 um |
-| M2 | pfet_01v8 | 230 um in 92 fingers of 2.5 um, L 0.15 um |
-| MBp | pfet_01v8 | 10 um in 4 fingers of 2.5 um, L 0.15 um (1:23 to M2) |
+| M1 | nfet_01v8 | 300 um in 120 fingers of 2.5 um, L 0.15 um |
+| M2 | pfet_01v8 | 280 um in 112 fingers of 2.5 um, L 0.15 um |
+| MBp | pfet_01v8 | 10 um in 4 fingers of 2.5 um, L 0.15 um (1:28 to M2) |
+| MC2, MCb | pfet_01v8 | cascodes of M2 and MBp, 280 um in 112 fingers and 10 um in 4, L 0.25 um |
+| MF | nfet_01v8 | follower that sets vcas, 2 um, L 0.5 um |
+| R_c | res_xhigh_po | follower load, w 0.35 um, l 3.5 um, about 25 kohm |
+| C_c | cap_mim_m3_1 | one unit of 30 x 30 um on vcas, 1.8 pF |
 | C_in | cap_mim_m3_1 | seven units of 30 x 30 um, 12.6 pF |
 | C_p | cap_mim_m3_1 | two units of 30 x 30 um, 3.6 pF |
-| R_f | res_xhigh_po | w 2.85 um, l 0.62 um, 491 ohm at 25 C, 558 ohm at -40 C and 429 ohm at 85 C with the body tempco |
+| R_f | res_xhigh_po | w 2.85 um, l 1.05 um, 799 ohm at 25 C, 918 ohm at -40 C and 694 ohm at 85 C with the body tempco |
 | R_B | res_xhigh_po | w 0.35 um, l 14 um, about 100 kohm |
 | MH | pfet_01v8 | 1000 um in 40 fingers of 25 um, L 0.25 um |
 | C_dd | nfet_01v8 as MOS capacitor | 600 um in 30 fingers of 20 um, L 4 um, about 20 pF |
@@ -178,15 +182,11 @@ The RC netlist now holds 4,872 wire resistors (vss 1,528, vddv 1,260, gn 679, gp
 
 ## Bias
 
-The mirror is not corrected yet. MBp's drain sits at V_SG while M2's sits at vddv - V_GS1, so with L = 0.15 um the ratio moves with the corner, and the supply current at 1.8 V ranges from 2.16 mA (ss_cold) to 3.20 mA (ff_hot) on the RC netlist, against 2.4 mA for an exact 1:23 ratio plus the 0.1 mA reference. The dc bench prints dc.mirror_ratio = (idd - I_pin) / I_pin, with the pin current read through Vpin in the bench's sink, because the extracted netlist renumbers the devices. signoff/lna.toml holds it within 5% of the drawn 23 as a row of the block's own, and the row is listed in signoff/pending until the cascoded mirror below is drawn. tests/benches.test checks the formula against a stand-in whose load takes exactly 1.8 mA. MBp sits at the centre of the M2 row on the same switched-supply bus as M2's sources. In the dc bench's deck of the CI run at tt and 1.8 V, rerun with `print all` after the enabled operating point, the vddv pieces spread over 7.6 mV, the vdd net drops by at most 3.2 mV and the vss pieces rise by at most 2.3 mV, against 67, 83 and 32 mV on the second layout.
-
-### The cascoded mirror
-
-The mirror that holds the ratio is designed and reviewed on the schematic, and kept with the sizes of the NF repair on the branch nf-repair, but its layout is not drawn yet. The text below describes that design. A cascode on MBp alone cannot follow M2's drain, because that drain lies 0.27 V below MBp's at ss_cold and 1.62 V and 0.35 V above it at ff_hot and 1.8 V. Both legs are therefore cascoded. M2 drives the internal net dp and MBp drives db, and the cascodes MC2 and MCb carry them to rfout and ibias. Both cascodes have their gates on vcas and the same current density, so dp and db sit one cascode V_SG above vcas, and M2 and MBp see the same V_SD whatever rfout does.
+MBp is the mirror diode, with its gate on ibias, and the bias source draws 100 uA out of that pin. Without cascodes MBp's drain sat at its own V_SG while M2's sat at vddv - V_GS1, so the ratio moved with the corner and the supply current at 1.8 V ran from 2.16 mA (ss_cold) to 3.20 mA (ff_hot) on the RC netlist. A cascode on MBp alone cannot follow M2's drain, because that drain lies 0.27 V below MBp's at ss_cold and 1.62 V and 0.35 V above it at ff_hot and 1.8 V. Both legs are therefore cascoded. M2 drives the internal net dp and MBp drives db, and the cascodes MC2 and MCb carry them to rfout and ibias. Both cascodes have their gates on vcas and the same current density, so dp and db sit one cascode V_SG above vcas, and M2 and MBp see the same V_SD whatever rfout does.
 
 vcas must sit low enough to leave MBp and M2 in saturation and high enough to keep MCb out of triode, and that window moves with the corner. The follower MF (gate on ibias, drain on vddv) puts vcas one nfet V_GS below the diode node, so V_SD of MBp is about that V_GS less the cascode's body effect. At the cold corners MF is cut off and R_c holds vcas at VSS, which still leaves M2 66 mV above its saturation voltage at ss_cold and 1.62 V. C_c keeps vcas quiet at 915 MHz. The follower branch sits on vddv, so en turns it off with the header. It takes vcas / R_c, at most about 15 uA (ff_hot, 1.98 V), which is counted in idd and in the ratio.
 
-With M2 at 280 um, MBp at 10 um and the cascodes at the same ratio, the drawn ratio is 28, and the branch's row holds 26.6 to 29.4.
+The dc bench reads the pin current through Vpin in the bench's sink and prints dc.mirror_ratio = (idd - I_pin) / I_pin, from pin currents because the extracted netlist renumbers the devices. signoff/lna.toml holds it within 5% of the drawn 28 (26.6 to 29.4) at every corner and supply as a row of the block's own. tests/benches.test checks the formula against a stand-in whose load takes exactly 1.8 mA.
 
 | Netlist | Ratio over the 27 points | idd at 1.8 V |
 |---|---|---|
@@ -230,7 +230,7 @@ For 4.5 dB the noise other than the source's had to fall by 14% relative to the 
 | M2, 280 um in 112 fingers | ss, 85 C | 0.60 | 18.37 | 85.71 | 0.306 | 4.360 |
 | M2, 280 um in 112 fingers | ff, 85 C | 0.32 | 17.04 | 114.52 | 0.384 | 5.200 |
 
-At the same current the wider M1 has 6% more gm and 10% less R_n, so the repair takes it. M2 loses 4.5% of gm at the 0.35 V of V_SD that the cascode leaves it, against 0.6 V, which costs little because M2 gives about a third of the device noise.
+At the same current the wider M1 has 6% more gm and 10% less R_n, so it is taken. M2 loses 4.5% of gm at the 0.35 V of V_SD that the cascode leaves it, against 0.6 V, which costs little because M2 gives about a third of the device noise.
 
 Each candidate below was run on the schematic with `signoff sim signoff/lna.toml ac noise dc --schematic --at vdd=1.62,1.8,1.98 --samples 0` at the 27 points, on a copy of the project with the sizes file changed as shown, and again with R_f halved (w 5.73 um, the kit's next width) for the least gain. Every cascoded candidate has the mirror as taken, 28 to 1.
 
@@ -252,8 +252,6 @@ The runs with R_c at 100 kohm and at 25 kohm differ by at most 0.01 dB, and the 
 The schematic NF was 0.43 dB below the RC netlist's at ss_hot and 1.62 V before the repair, so R_f at l = 1.05 um and M1 at 300 um leave the most margin that S11 allows after extraction, where S11 at ff_cold lost about 2.4 dB. A longer R_f (1.20 um) would gain 0.08 dB of NF and leave about 1.3 dB of S11 after extraction. A ratio of 30 would gain 0.09 dB for 0.2 mA more, and was left for the margin of the current row.
 
 The specification's R_f-halved fault fails the gain row only with R_f at l = 0.70 um or shorter, where the least gain stays under about 19.2 dB (14.21 dB with R_f halved at l = 0.70 um). Those candidates leave NF at 4.01 dB or more at ss_hot and 1.62 V on the schematic, about 4.45 dB after extraction, so they do not meet the rows equally. With the taken sizes the least gain with R_f halved is 16.98 dB, and the fault survives. The gain is not lowered for the fault, and design review finding 17 records the figures.
-
-The netlist and sizes of the repair, with the mirror row at 28 to 1, M1's extraction at 300 um and 2.8 mA in the Makefile, the held-out and gain-proof tests and their case files, are kept on the branch nf-repair, where `tclsh tests/all.tcl` passed (316 tests). The layout of the cascode rows is not drawn yet, so the block on main keeps its old sizes, and lna:spec:nf, lna:spec:mirror and todo:release2:mirror stay in signoff/pending until the repair is drawn and signed off after RC extraction.
 
 ## Feedback resistor
 

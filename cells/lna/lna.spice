@@ -30,7 +30,7 @@ XMCb ibias vcas db vddv sky130_fd_pr__pfet_01v8 w={mcb_w} l={mc_l} nf={mcb_nf}
 * Cascode gate vcas, one V_GS below ibias, from a follower on vddv
 XMF vddv ibias vcas vss sky130_fd_pr__nfet_01v8 w={mf_w} l={mf_l}
 XRc vcas vss vss sky130_fd_pr__res_xhigh_po w={rc_w} l={rc_l}
-XCc vcas vss sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}
+XCc vcas vss sky130_fd_pr__cap_mim_m3_2 w={cmim_w} l={cmim_l}
 
 * Input coupling C_in, seven MIM units, bottom plate on rfin
 XCin1 gn rfin sky130_fd_pr__cap_mim_m3_1 w={cmim_w} l={cmim_l}

@@ -47,7 +47,7 @@ proc lna::parse {cell} {
     # Bounding boxes of guard ring contacts, resistor heads and plates
     set info [dict create strips $strips gates $gates]
     foreach {key layers} {ring {psubdiffcont nsubdiffcont} heads {xpolycontact}
-                          plate {mimcap} bottom {metal3}} {
+                          plate {mimcap} bottom {metal3} plate2 {mimcap2} bottom2 {metal4}} {
         set rects {}
         foreach layer $layers {
             if {[dict exists $found $layer]} {
@@ -97,8 +97,8 @@ proc lna::finger_width {total count} {
 
 # Draw every device cell the layout places
 proc lna::draw_devices {} {
-    if {[size m1_nf] % 2 || [size m2_nf] % 2 || [size mbp_nf] % 2} {
-        error "M1, M2 and MBp need even finger counts"
+    if {[size m1_nf] % 2 || [size m2_nf] % 2 || [size mbp_nf] % 2 || [size mc2_nf] % 2 || [size mcb_nf] % 2} {
+        error "M1, M2, MBp, MC2 and MCb need even finger counts"
     }
     if {[size cdd_nf] % $lna::decap_rows} {
         error "C_dd fingers must split evenly over $lna::decap_rows rows"
@@ -119,7 +119,15 @@ proc lna::draw_devices {} {
     set w [finger_width [size mbp_w] [size mbp_nf]]
     device lna_mbp sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size mbp_l] \
         nf [size mbp_nf]]
-    puts "lna: drew input pair rows"
+
+    # Cascode halves with one outer dummy each, and MCb between them
+    set w [finger_width [size mc2_w] [size mc2_nf]]
+    device lna_mc2s sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size mc_l] \
+        nf [expr {[size mc2_nf] / 2 + 1}]]
+    set w [finger_width [size mcb_w] [size mcb_nf]]
+    device lna_mcb sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size mc_l] \
+        nf [size mcb_nf]]
+    puts "lna: drew input pair and cascode rows"
 
     # Header and decoupling rows in wide fingers
     wide_device lna_mh pfet [finger_width [size mh_w] [size mh_nf]] [size mh_l] [size mh_nf] bar
@@ -134,6 +142,9 @@ proc lna::draw_devices {} {
     device lna_sfcn sky130_fd_pr__nfet_01v8 [list {*}$single w [size sfcn_w] l [size sfc_l]]
     device lna_sfcp sky130_fd_pr__pfet_01v8 [list {*}$single w [size sfcp_w] l [size sfc_l]]
     device lna_pd sky130_fd_pr__nfet_01v8 [list {*}$single w [size pd_w] l [size pd_l]]
+
+    # Follower with its gate contact below, so that its drain can leave upwards
+    device lna_mf sky130_fd_pr__nfet_01v8 [list {*}$single topc 0 botc 1 w [size mf_w] l [size mf_l]]
     puts "lna: drew switches and pull-downs"
 
     # Resistors and the MIM unit
@@ -141,8 +152,11 @@ proc lna::draw_devices {} {
         [list w [size rf_w] l [size rf_l] viagl 100 viagr 100]
     device lna_rb sky130_fd_pr__res_xhigh_po_[width_code [size rb_w]] \
         [list w [size rb_w] l [size rb_l] viagl 100 viagr 100]
+    device lna_rc sky130_fd_pr__res_xhigh_po_[width_code [size rc_w]] \
+        [list w [size rc_w] l [size rc_l] viagl 100 viagr 100]
     device lna_mim sky130_fd_pr__cap_mim_m3_1 [list w [size cmim_w] l [size cmim_l]]
-    puts "lna: drew resistors and MIM unit"
+    device lna_cc sky130_fd_pr__cap_mim_m3_2 [list w [size cmim_w] l [size cmim_l]]
+    puts "lna: drew resistors and MIM units"
 }
 
 # Record the ring that the layout draws round a row with no guard ring of

@@ -39,7 +39,7 @@ proc lna::draw_mims {xleft ybottom} {
     set gp_x [expr {$right + 2.9}]
     set gp_y [expr {($vy1 + $vy2) / 2.0}]
     rect m3 $right [lindex $row_bottom 2] [expr {$gp_x + 4.5}] [lindex $row_top 2]
-    bus [expr {$gp_x - 1.5}] [expr {$gp_y - 1.2}] [expr {$gp_x + 4.5}] [lindex $row_top 2] {m2 m3}
+    rect m3 [expr {$gp_x - 1.5}] [expr {$gp_y - 1.2}] [expr {$gp_x + 4.5}] [lindex $row_top 2]
     bus [expr {$link - 0.5}] [expr {$gp_y - 1.2}] [expr {$gp_x + 4.5}] [expr {$gp_y + 1.2}] {m2 m3}
 
     # Top plates joined by columns on metal4, then a bus and feeds down to M1

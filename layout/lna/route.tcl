@@ -13,8 +13,12 @@ proc lna::route {tracks joins} {
         vwire $layer $x $y [expr {$ty + $over}] $width
         if {$layer eq "m1"} {
             rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
-        } else {
+        } elseif {$layer eq "m3"} {
             rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+        } else {
+            rect m3 [expr {$x - 0.35}] [expr {$ty - 0.35}] [expr {$x + 0.35}] [expr {$ty + 0.35}]
+            rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+            rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
         }
         dict lappend spans [list $channel $net] $x
     }

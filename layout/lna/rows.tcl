@@ -24,7 +24,7 @@ proc lna::put {cell x y} {
     if {[dict exists [dict get $lna::shapes $cell] ring_width]} {
         dict set info ring_width [shape $cell ring_width]
     }
-    foreach key {ring heads plate bottom top} {
+    foreach key {ring heads plate bottom plate2 bottom2 top} {
         if {[dict exists [dict get $lna::shapes $cell] $key]} {
             lassign [shape $cell $key] x1 y1 x2 y2
             dict set info $key [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]

@@ -180,8 +180,8 @@ cases below, by reading and by short runs on the schematic netlist.
        amplifier loop on MBp's gate, with the ratio defined from pin
        currents.
      - row mirror (dc.mirror_ratio) at 27 points in ``signoff run``
-     - open, a cascoded mirror is designed on the schematic (rows 18 to
-       24) and not drawn yet (listed in signoff/pending)
+     - covered, both legs cascoded (rows 18 to 24). After RC extraction
+       the ratio spans 27.55 to 28.52 over the 27 points
    * - 14
      - Holding the ratio costs ff_hot about 0.8 mA, and the 2.6 mA typical
        cap then leaves its NF at 4.57 dB or more.
@@ -190,7 +190,8 @@ cases below, by reading and by short runs on the schematic netlist.
        NF tracked at ss_hot 1.62 V and ff_hot 1.8 and 1.98 V for every
        candidate.
      - rows nf, idd and idd_mc in ``signoff run``
-     - open, NF missed at the hot corners (listed in signoff/pending)
+     - covered, after RC extraction NF is 4.14 dB at worst (ss_hot,
+       1.62 V), idd 2.93 mA at worst (ff_hot) and idd_mc 3.04 mA at worst
    * - 15
      - The wake run cannot fit the CI budget on an RC netlist of 25,032
        resistors, at about 0.9 s per simulated ns.
@@ -199,8 +200,9 @@ cases below, by reading and by short runs on the schematic netlist.
        fingers, and a wake bench that drives the tone only while the bias
        settles.
      - the NF repair's netlist size, then the wake bench's time per run
-     - covered for the netlist size (see doc/lna_design.md, "Results"),
-       open for the wake bench
+     - open. The layout before the NF repair held 4,872 resistors, and the
+       repair's holds 7,432 (listed in signoff/pending). The wake bench is
+       not built yet
    * - 16
      - danfit and the project's test decks ran ngspice without
        ``ngbehavior=hsa``, so M1 (96 fingers of 2.5 um) was binned on its
@@ -230,8 +232,7 @@ cases below, by reading and by short runs on the schematic netlist.
 
 A review of the bias change of the NF repair (both legs of the mirror
 cascoded, with the cascode gate from a follower on the diode node) found the
-cases below, by short runs on the schematic netlist of the plan. The change
-is kept on the branch nf-repair, and its layout is not drawn yet.
+cases below, by short runs on the schematic netlist of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +251,7 @@ is kept on the branch nf-repair, and its layout is not drawn yet.
      - MBp's sources on the same vddv strap as M2's centre fingers, and the
        ratio judged on the RC netlist.
      - row mirror (dc.mirror_ratio) at 27 points in ``signoff run``
-     - open, the cascoded mirror is not drawn yet (listed in signoff/pending)
+     - covered, 27.55 to 28.52 after RC extraction
    * - 19
      - When en rises, MC2's gate capacitance lifts vcas by 0.2 V. At the
        cold corners MF is off and R_c of 100 kohm discharges vcas with a
@@ -270,7 +271,7 @@ is kept on the branch nf-repair, and its layout is not drawn yet.
        spread is recorded in doc/lna_design.md, and idd_mc holds the current
        of every sample.
      - rows mirror (27 points) and idd_mc (40 samples) in ``signoff run``
-     - open, the cascoded mirror is not drawn yet
+     - covered
    * - 21
      - With R_f halved the least gain is 16.88 dB (ff_hot, 1.62 V) and S11
        -14.17 dB, so the R_f-halved fault survives both rows.
@@ -292,16 +293,16 @@ is kept on the branch nf-repair, and its layout is not drawn yet.
      - The ibias pin sits at 0.44 V at ss_cold and 1.62 V, against 0.53 V
        before the change, so the bias source has less compliance.
      - minor
-     - The pin's range (0.44 to 1.19 V) goes into the port table of
-       doc/lna_design.md with the drawn mirror.
+     - The pin's range (0.44 to 1.19 V) is given in the port table of
+       doc/lna_design.md.
      - the port table
-     - open, the cascoded mirror is not drawn yet
+     - covered
    * - 24
      - The sizes file still named the mirror 23 to 1.
      - minor
-     - Comment corrected to 28 to 1 on the branch nf-repair.
-     - cells/lna/sizes.spice of that branch
-     - open until the branch is drawn and merged
+     - Comment corrected to 28 to 1.
+     - cells/lna/sizes.spice
+     - covered
 
 The review also worked these cases on the schematic and found them met: the
 ratio over the 27 points (27.62 to 28.37 with R_c at 100 kohm), saturation

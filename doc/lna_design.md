@@ -26,7 +26,7 @@ The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, whic
 | MC2, MCb | pfet_01v8 | cascodes of M2 and MBp, 280 um in 112 fingers and 10 um in 4, L 0.25 um |
 | MF | nfet_01v8 | follower that sets vcas, 2 um, L 0.5 um |
 | R_c | res_xhigh_po | follower load, w 0.35 um, l 3.5 um, about 25 kohm |
-| C_c | cap_mim_m3_1 | one unit of 30 x 30 um on vcas, 1.8 pF |
+| C_c | cap_mim_m3_2 | one unit of 30 x 30 um between metal4 and metal5 on vcas, 1.8 pF |
 | C_in | cap_mim_m3_1 | seven units of 30 x 30 um, 12.6 pF |
 | C_p | cap_mim_m3_1 | two units of 30 x 30 um, 3.6 pF |
 | R_f | res_xhigh_po | w 2.85 um, l 1.05 um, 799 ohm at 25 C, 918 ohm at -40 C and 694 ohm at 85 C with the body tempco |
@@ -98,19 +98,26 @@ The present layout is built for the RC netlist. From bottom to top it holds thes
 |---|---|
 | Lower channel | Metal2 tracks of the bias and logic nets |
 | Ground bus | 2.5 um of metal1, metal2 and metal3 under the whole M1 row, with via arrays. The vss pin is labelled along its lower edge |
-| M1 row | 96 fingers and two dummies in a p-tap ring of its own with metal1 on all four sides. A metal2 riser runs from every clear source strip into the ground bus |
-| M2 row | Two halves of 46 fingers about the mirror diode MBp, in an n-tap ring on vddv. The M1 and M2 drains are joined by metal2 straps every 2.4 um where the gate stacks leave room |
+| M1 row | 120 fingers and two dummies in a p-tap ring of its own with metal1 on all four sides. A metal2 riser runs from every clear source strip into the ground bus |
+| Cascode row | MC2 in two halves of 56 fingers, each with an outer dummy, about MCb, in an n-tap ring on vddv that it shares with the M2 row. The vcas gate bars run across the whole row and are joined on metal3 at both ends. The M1 and MC2 drains (rfout) are joined by metal2 straps every 2.4 um where the gate stacks leave room |
+| M2 row | Two halves of 56 fingers about MBp. M2's drains reach MC2's sources (dp) through a metal2 plate under each half and a metal3 bridge over MBp. MBp's sources sit on the metal2 source strap of M2's centre fingers. MBp's drain (db) reaches MCb's source on a metal2 strap at the centre, and MCb's drain (ibias) reaches MBp's lower gate bar on metal3 |
 | Switched-supply bus | 2.5 um of metal2 and metal3 over the M2 row, fed by a riser from every clear M2 source strip |
 | Upper channel | Metal2 tracks of the bias and logic nets |
+| Bias devices | R_f and the pull-downs of gn and rfout beside M1, then S_fc, R_B, the pull-down of gp, the inverters, R_c and MF on one line right of the band. R_c's upper head and MF's source sit on a metal3 vcas line from the cascode row's right end |
+| C_c | One MIM unit between metal4 and metal5 over the bias devices, its top plate on the vcas line through a metal5 strap and a via stack, its bottom plate on a metal3 spur of the ground bus through a metal4 arm |
 | Header and decoupling | MH at the bottom of the stack, its drains on metal2 and then metal3 risers straight down into the switched-supply bus, and the six C_dd rows above it |
 | MIM array | C_in and C_p over the header and decoupling rows. The rfin pin is labelled on the C_in bottom plate |
 | Rails | vss and vddv rails down the left edge from the C_dd rows to their buses, on metal3 only where they cross the channel |
 
-The gates are fed for low resistance. A poly bar runs along both ends of the M1 and M2 fingers with two rows of contacts, so every finger is contacted at both ends, which the kit's generator does not do at L = 0.15 um. A metal1 bar covers each poly bar, and a metal3 bar over it is stacked down every 6 um. Five metal4 feeds take gn from the C_in and C_p top plates to the M1 bars, and C_p's bottom plates reach M2's bars through a 6 um metal2 and metal3 feed down the right edge. The rfout pin is labelled on the output run beside R_f.
+The gates are fed for low resistance. A poly bar runs along both ends of the M1 and M2 fingers with two rows of contacts, so every finger is contacted at both ends, which the kit's generator does not do at L = 0.15 um. A metal1 bar covers each poly bar, and a metal3 bar over it is stacked down every 6 um. Five metal4 feeds take gn from the C_in and C_p top plates to the M1 bars, and C_p's bottom plates reach M2's bars through a 6 um metal3 feed down the right edge and a metal2 and metal3 run over the switched-supply bus. The rfout pin is labelled on the output run beside R_f.
+
+The pin current leaves MCb's drain on a 1 um metal4 riser straight down to the lower ibias track, where the pin is labelled. None of it flows in the upper ibias track, from which MBp's upper gate bar and R_B take the node, so that M2's gate sees MBp's gate voltage. The centre gn feed sits 2.5 um left of the band's centre line to leave room for the riser.
 
 ### Netlist size
 
-The RC netlist of the layout above held 25,032 extracted wire resistors (vss 13,794, vddv 4,426, gn 2,350, vdd 2,011, gp 1,617) and 436 devices, and one noise run of it took about 8 s on one core. Magic reads a row of single cuts back from GDS as one node per cut, so the layout now draws every strip contact, gate pad, tap ring side and via as areas at least two cuts wide, which come back as one node each, and ties the ring bodies through contact areas cut into pieces so that M1's and M2's body resistance stays near that of a ring of single cuts. MH is drawn as 40 fingers of 25 um in an n-tap ring of its own on vdd, with metal2 bars across the fingers for drains and sources, and C_dd as 30 fingers of 20 um in one p-tap ring, joined by metal1 bars. Neither device's gate resistance matters. The figures of the new netlist are in "Results".
+The RC netlist of the layout above held 25,032 extracted wire resistors (vss 13,794, vddv 4,426, gn 2,350, vdd 2,011, gp 1,617) and 436 devices, and one noise run of it took about 8 s on one core. Magic reads a row of single cuts back from GDS as one node per cut, so the layout now draws every strip contact, gate pad, tap ring side and via as areas at least two cuts wide, which come back as one node each, and ties the ring bodies through contact areas cut into pieces so that M1's and M2's body resistance stays near that of a ring of single cuts. MH is drawn as 40 fingers of 25 um in an n-tap ring of its own on vdd, with metal2 bars across the fingers for drains and sources, and C_dd as 30 fingers of 20 um in one p-tap ring, joined by metal1 bars. Neither device's gate resistance matters. That layout's RC netlist held 4,872 wire resistors (vss 1,528, vddv 1,260, gn 679, gp 579, rfout 490, vdd 161, enb 118, ibias 38, the rest 19) and 286 devices, and one noise run took 1.9 s on one core.
+
+The NF repair adds the cascode row (116 fingers), MF, R_c and C_c, and widens M1 to 120 fingers and M2 to 112. Its RC netlist holds 7,432 wire resistors (vddv 2,134, vss 1,945, gn 915, gp 614, rfout 608, dp 543, vcas 334, vdd 161, enb 118, ibias 19, db 19, the rest 22) and 451 devices, so it misses the 5,000 resistors that the repair set itself for the wake bench. The count follows the number of device terminals on each net. vddv has 429 terminals, among them the source and body of every M2, MBp, MC2 and MCb finger, and 2,134 resistors, vss has 311 and 1,945, and gn 131 and 915. The repair adds 165 fingers, each with its source, drain, gate and body, and the count rose with them. Two trial layouts, checked by neither DRC nor LVS, moved it little: the small devices' ring contacts on their left and right sides only gave 7,398, and MC2 and MCb in fingers of 5 um gave 6,838 with the mirror left unconnected. Reaching 5,000 would take far fewer fingers of M1 and M2, which costs NF through their gate resistance (see "Gate resistance"), so the count stays and is listed in signoff/pending. The netlist's figures, with the time of a noise run and of a tone transient, are in "Results".
 
 ### Noise of the wire resistors
 

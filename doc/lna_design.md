@@ -166,38 +166,50 @@ R_f at l = 0.62 um meets S11 at every corner with 0.23 dB to spare and costs 0.1
 
 ## Results
 
-The worst values below are from `signoff run signoff/lna.toml` on the layout with the smaller RC netlist (RC extraction, build/signoff/lna/spec/table.md), the run of the commit that added this table, with the figures of the earlier CI run at 8e0d717 beside them. The block still has M1 at 240 um, R_f at l = 0.62 um and the uncorrected mirror, so the NF row is missed at the hot corners, and both it and the mirror row are listed in signoff/pending. The wake row has no bench yet.
+The worst values below are from `signoff run signoff/lna.toml` on the drawn NF repair (RC extraction, build/signoff/lna/spec/table.md), the run of the commit that added this table. Beside them are those of the same command, run on this machine, on the block at 9b5d50c, before the repair, with M1 at 240 um, R_f at l = 0.62 um, the uncorrected mirror and an RC netlist of 25,032 resistors. Every binding row is met after RC extraction. The wake row has no bench yet.
 
-| Row | Limit | Worst | Where | At 8e0d717 |
+| Row | Limit | Worst | Where | At 9b5d50c |
 |---|---|---|---|---|
-| s11 | at most -10 dB | -10.22 dB | ff_cold, 1.62 V | -10.23 dB |
-| gain | at least 15 dB | 16.21 dB | ff_hot, 1.62 V | 16.20 dB |
-| nf | at most 4.5 dB | 4.94 dB, missed | ss_hot, 1.62 V | 4.94 dB, missed |
-| idd | at most 3.5 mA | 3.20 mA | ff_hot | 3.20 mA |
-| ioff | at most 5 uA | 0.00064 uA | ff_hot, 1.98 V | 0.00079 uA |
-| idd_mc | at most 3.5 mA | 2.49 mA | tt_cold, sample 24 | 2.45 mA |
-| gain_mc | at least 15 dB | 18.17 dB | tt_cold, sample 32 | 18.20 dB |
-| nf_mc | at most 4.5 dB | 3.01 dB | tt_cold, sample 35 | 3.02 dB |
-| wire_share (the block's own) | at most 0.05 | 0.0475 | tt | 0.0479 |
-| mirror (the block's own) | 21.85 to 24.15 | 18.16 to 35.38, missed | ss_cold to ff_hot, 1.98 V | not measured |
-| area (stretch) | at most 15000 um2 | 14857 um2 | | 14660 um2 |
-| nf_stretch (stretch) | at most 3.5 dB | 4.94 dB, missed | ss_hot, 1.62 V | 4.94 dB, missed |
+| s11 | at most -10 dB | -11.48 dB | ff_cold, 1.62 V | -10.23 dB, ff_cold, 1.62 V |
+| gain | at least 15 dB | 20.34 dB | ff_hot, 1.62 V | 16.20 dB, ff_hot, 1.62 V |
+| nf | at most 4.5 dB | 4.14 dB | ss_hot, 1.62 V | 4.94 dB, missed, ss_hot, 1.62 V |
+| idd | at most 3.5 mA | 2.93 mA | ff_hot | 3.20 mA, ff_hot |
+| ioff | at most 5 uA | 0.00062 uA | ff_hot, 1.98 V | 0.00079 uA, ff_hot, 1.98 V |
+| idd_mc | at most 3.5 mA | 3.04 mA | tt_cold, sample 4 | 2.45 mA, tt_cold, sample 9 |
+| gain_mc | at least 15 dB | 22.40 dB | tt_cold, sample 6 | 18.20 dB, tt_cold, sample 36 |
+| nf_mc | at most 4.5 dB | 2.47 dB | tt_cold, sample 39 | 3.02 dB, tt_cold, sample 12 |
+| wire_share (the block's own) | at most 0.05 | 0.0405 | tt | 0.0480 |
+| mirror (the block's own) | 26.6 to 29.4 | 27.55 to 28.52 | ss_cold, 1.62 V to ff_hot, 1.98 V | no row (18.16 to 35.38 against 23 on the layout before the repair) |
+| area (stretch) | at most 15000 um2 | 15396 um2, missed | | 14660 um2 |
+| nf_stretch (stretch) | at most 3.5 dB | 4.14 dB, missed | ss_hot, 1.62 V | 4.94 dB, missed |
 
-NF is over 4.5 dB at six of the 27 points: 4.94, 4.75 and 4.58 dB at ss_hot (1.62, 1.8 and 1.98 V), 4.79 and 4.57 dB at tt_hot (1.62 and 1.8 V) and 4.65 dB at ff_hot and 1.62 V. At tt and 1.8 V it is 3.78 dB, with S11 -13.17 dB, gain 17.70 dB and 2.62 mA. The noise shares at ss_hot and 1.62 V are 36.80% from the source, 35.13% from M1 (4.14% of it 1/f), 11.43% from M2, 9.64% and 2.05% from R_f's body and heads, 4.59% from the wires and 0.35% from the rest.
+NF leaves 0.36 dB to the row at ss_hot and 1.62 V and 0.49 dB at ff_hot and 1.8 V (4.01 dB with 2.93 mA), and is 3.98 dB at ff_hot and 1.98 V, against 4.94, 4.41 and 4.22 dB at 9b5d50c. At tt and 1.8 V it is 3.24 dB, with S11 -12.78 dB, gain 21.72 dB and 2.87 mA. The RC netlist adds 0.48 dB at ss_hot and 1.62 V to the schematic's 3.66 dB.
 
-The RC netlist now holds 4,872 wire resistors (vss 1,528, vddv 1,260, gn 679, gp 579, rfout 490, vdd 161, enb 118, ibias 38, the rest 19) and 286 devices, against 25,032 and 436. On one core (`taskset -c 7 ngspice -b run.sp` in a copy of the noise run folder at ss_hot and 1.62 V) one noise run took 1.9 s against 12.9 s for the earlier netlist. A tone transient at tt and 1.8 V (`.options klu`, 50 ps step, -40 dBm at 915 MHz, one core) cost 0.43 s per simulated ns between 20 and 40 ns, against 0.95 s on the earlier netlist. The spec check of the sign-off took 110 s on eight cores, and 311 s of a 335 s `signoff run` in the CI run on a clean clone of main at 5b4b274 on two cores (`taskset -c 0,1 bash .ci/run`), which gave the same figures as the table.
+The noise shares at ss_hot and 1.62 V, from the noise bench's noise_shares.txt, moved as below. The first column is the run at cafccc5 of "Noise budget and the NF repair", whose block equals that of 9b5d50c.
+
+| Group | Before the repair (%) | After the repair (%) |
+|---|---|---|
+| Source | 36.85 | 43.68 |
+| M1 (of it 1/f) | 35.03 (4.12) | 35.87 (4.20) |
+| M2 | 11.49 | 8.17 |
+| R_f body and heads | 9.66 and 2.06 | 6.57 and 0.83 |
+| Wires | 4.61 | 3.94 |
+| Rest | 0.31 | 0.94 |
+
+The RC netlist holds 7,432 wire resistors and 451 devices (see "Netlist size"), against 25,032 and 436 at 9b5d50c and 4,872 and 286 on the layout just before the repair. On one core (`taskset -c 7 ngspice -b run.sp` in a copy of the noise run folder at ss_hot and 1.62 V) one noise run took 3.4 to 3.8 s, against 6.2 to 8.1 s at 9b5d50c, timed the same way on this machine, and 1.9 s before the repair. A tone transient at tt and 1.8 V (`.options klu`, 50 ps step, -40 dBm at 915 MHz, one core) cost 0.63 to 0.65 s per simulated ns between 20 and 40 ns, against 0.43 s before the repair. The spec check of the sign-off took 254 s on eight cores, against 606 s at 9b5d50c with `-j 6`.
 
 ## Bias
 
 MBp is the mirror diode, with its gate on ibias, and the bias source draws 100 uA out of that pin. Without cascodes MBp's drain sat at its own V_SG while M2's sat at vddv - V_GS1, so the ratio moved with the corner and the supply current at 1.8 V ran from 2.16 mA (ss_cold) to 3.20 mA (ff_hot) on the RC netlist. A cascode on MBp alone cannot follow M2's drain, because that drain lies 0.27 V below MBp's at ss_cold and 1.62 V and 0.35 V above it at ff_hot and 1.8 V. Both legs are therefore cascoded. M2 drives the internal net dp and MBp drives db, and the cascodes MC2 and MCb carry them to rfout and ibias. Both cascodes have their gates on vcas and the same current density, so dp and db sit one cascode V_SG above vcas, and M2 and MBp see the same V_SD whatever rfout does.
 
-vcas must sit low enough to leave MBp and M2 in saturation and high enough to keep MCb out of triode, and that window moves with the corner. The follower MF (gate on ibias, drain on vddv) puts vcas one nfet V_GS below the diode node, so V_SD of MBp is about that V_GS less the cascode's body effect. At the cold corners MF is cut off and R_c holds vcas at VSS, which still leaves M2 66 mV above its saturation voltage at ss_cold and 1.62 V. C_c keeps vcas quiet at 915 MHz. The follower branch sits on vddv, so en turns it off with the header. It takes vcas / R_c, at most about 15 uA (ff_hot, 1.98 V), which is counted in idd and in the ratio.
+vcas must sit low enough to leave MBp and M2 in saturation and high enough to keep MCb out of triode, and that window moves with the corner. The follower MF (gate on ibias, drain on vddv) puts vcas one nfet V_GS below the diode node, so V_SD of MBp is about that V_GS less the cascode's body effect. At the cold corners MF is cut off and R_c holds vcas at VSS, which still leaves M2 66 mV above its saturation voltage at ss_cold and 1.62 V. C_c keeps vcas quiet at 915 MHz. On the schematic at 1.62 V, leaving it out raised NF at ss_hot from 3.66 to 3.76 dB and S11 at ff_cold from -15.47 to -13.10 dB (`signoff sim signoff/lna.toml ac noise --schematic --samples 0` at ss_hot, ff_cold and tt). It is one unit of the kit's second MIM layer, between metal4 and metal5, drawn over the bias devices, because C_in and C_p take all nine units of the array of the first layer. The follower branch sits on vddv, so en turns it off with the header. It takes vcas / R_c, at most about 15 uA (ff_hot, 1.98 V), which is counted in idd and in the ratio.
 
 The dc bench reads the pin current through Vpin in the bench's sink and prints dc.mirror_ratio = (idd - I_pin) / I_pin, from pin currents because the extracted netlist renumbers the devices. signoff/lna.toml holds it within 5% of the drawn 28 (26.6 to 29.4) at every corner and supply as a row of the block's own. tests/benches.test checks the formula against a stand-in whose load takes exactly 1.8 mA.
 
 | Netlist | Ratio over the 27 points | idd at 1.8 V |
 |---|---|---|
 | Schematic, `signoff sim signoff/lna.toml dc --schematic --at vdd=1.62,1.8,1.98 --samples 0` | 27.62 (ss_cold, 1.62 V) to 28.54 (ff_hot, 1.98 V) | 2.81 to 2.95 mA |
+| RC netlist, `signoff run signoff/lna.toml` (see "Results") | 27.55 (ss_cold, 1.62 V) to 28.52 (ff_hot, 1.98 V) | 2.82 to 2.93 mA |
 
 The forms that were tried on the schematic before this one, each with the same ratio row at the 27 points, are listed below.
 

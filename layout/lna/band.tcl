@@ -208,6 +208,16 @@ proc lna::half_nets {count outer inner} {
     return $nets
 }
 
+# Give a split row's parts their finger and strip nets: the halves with a
+# dummy finger on the outer net, the centre part's strips alternating
+proc lna::split_nets {half outer inner gate count source drain centre_gate} {
+    set left_fingers [list $outer {*}[lrepeat $half $gate]]
+    set left_nets [half_nets [expr {$half + 1}] $outer $inner]
+    return [dict create left_fingers $left_fingers right_fingers [lreverse $left_fingers] \
+                left_nets $left_nets right_nets [lreverse $left_nets] \
+                centre_fingers [lrepeat $count $centre_gate] centre_nets [centre_nets $count $source $drain]]
+}
+
 proc lna::centre_nets {count source drain} {
     set nets {}
     for {set s 0} {$s <= $count} {incr s} {
@@ -243,12 +253,8 @@ proc lna::draw_mc {xc yc} {
     variable band
     set half [expr {[size mc2_nf] / 2}]
     lassign [split_places lna_mc2s lna_mcb $xc $yc] left centre right
-    set left_fingers [list dp {*}[lrepeat $half vcas]]
-    set right_fingers [lreverse $left_fingers]
-    set left_nets [half_nets [expr {$half + 1}] dp rfout]
-    set right_nets [lreverse $left_nets]
-    set centre_fingers [lrepeat [size mcb_nf] vcas]
-    set centre_nets [centre_nets [size mcb_nf] db ibias]
+    set parts [split_nets $half dp rfout vcas [size mcb_nf] db ibias vcas]
+    dict with parts {}
 
     # Gate bars across the row, the dummies tied to their outer strips
     foreach side {top bottom} {
@@ -291,12 +297,10 @@ proc lna::draw_m2 {xc yc} {
     gate_bus $right 1 [expr {$half - 1}]
 
     # Finger and strip nets of each part
-    set left_fingers [list vddv {*}[lrepeat $half gp]]
-    set right_fingers [lreverse $left_fingers]
-    set left_nets [half_nets [expr {$half + 1}] vddv dp]
-    set right_nets [lreverse $left_nets]
-    set diode_fingers [lrepeat [size mbp_nf] ibias]
-    set diode_nets [centre_nets [size mbp_nf] vddv db]
+    set parts [split_nets $half vddv dp gp [size mbp_nf] vddv db ibias]
+    dict with parts {}
+    set diode_fingers $centre_fingers
+    set diode_nets $centre_nets
 
     # Gate bars of both halves, the top ones rejoined over MBp. The bottom
     # ones meet only through the end links, which leaves MBp's bottom gate

@@ -111,22 +111,9 @@ proc lna::draw_devices {} {
         nf [expr {[size m1_nf] + 2}]]
     ring_about lna_m1 0.63
 
-    # M2 halves with one outer dummy each, and the diode between them
-    set bare {guard 0 topc 1 botc 1}
-    set w [finger_width [size m2_w] [size m2_nf]]
-    device lna_m2s sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size m2_l] \
-        nf [expr {[size m2_nf] / 2 + 1}]]
-    set w [finger_width [size mbp_w] [size mbp_nf]]
-    device lna_mbp sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size mbp_l] \
-        nf [size mbp_nf]]
-
-    # Cascode halves with one outer dummy each, and MCb between them
-    set w [finger_width [size mc2_w] [size mc2_nf]]
-    device lna_mc2s sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size mc_l] \
-        nf [expr {[size mc2_nf] / 2 + 1}]]
-    set w [finger_width [size mcb_w] [size mcb_nf]]
-    device lna_mcb sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l [size mc_l] \
-        nf [size mcb_nf]]
+    # M2 about MBp and MC2 about MCb
+    split_devices lna_m2s [size m2_w] [size m2_nf] [size m2_l] lna_mbp [size mbp_w] [size mbp_nf] [size mbp_l]
+    split_devices lna_mc2s [size mc2_w] [size mc2_nf] [size mc_l] lna_mcb [size mcb_w] [size mcb_nf] [size mc_l]
     puts "lna: drew input pair and cascode rows"
 
     # Header and decoupling rows in wide fingers
@@ -157,6 +144,15 @@ proc lna::draw_devices {} {
     device lna_mim sky130_fd_pr__cap_mim_m3_1 [list w [size cmim_w] l [size cmim_l]]
     device lna_cc sky130_fd_pr__cap_mim_m3_2 [list w [size cmim_w] l [size cmim_l]]
     puts "lna: drew resistors and MIM units"
+}
+
+# Draw a split pfet row's half, with one outer dummy, and its centre part
+proc lna::split_devices {half total count length centre centre_total centre_count centre_length} {
+    set bare {guard 0 topc 1 botc 1}
+    set w [finger_width $total $count]
+    device $half sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l $length nf [expr {$count / 2 + 1}]]
+    set w [finger_width $centre_total $centre_count]
+    device $centre sky130_fd_pr__pfet_01v8 [list {*}$bare w $w l $centre_length nf $centre_count]
 }
 
 # Record the ring that the layout draws round a row with no guard ring of

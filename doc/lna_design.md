@@ -196,7 +196,7 @@ The noise shares at ss_hot and 1.62 V, from the noise bench's noise_shares.txt, 
 | Wires | 4.61 | 3.94 |
 | Rest | 0.31 | 0.94 |
 
-The RC netlist holds 7,432 wire resistors and 451 devices (see "Netlist size"), against 25,032 and 436 at 9b5d50c and 4,872 and 286 on the layout just before the repair. On one core (`taskset -c 7 ngspice -b run.sp` in a copy of the noise run folder at ss_hot and 1.62 V) one noise run took 3.4 to 3.8 s, against 6.2 to 8.1 s at 9b5d50c, timed the same way on this machine, and 1.9 s before the repair. A tone transient at tt and 1.8 V (`.options klu`, 50 ps step, -40 dBm at 915 MHz, one core) cost 0.63 to 0.65 s per simulated ns between 20 and 40 ns, against 0.43 s before the repair. The spec check of the sign-off took 254 s on eight cores, against 606 s at 9b5d50c with `-j 6`.
+The RC netlist holds 7,432 wire resistors and 451 devices (see "Netlist size"), against 25,032 and 436 at 9b5d50c and 4,872 and 286 on the layout just before the repair. On one core (`taskset -c 7 ngspice -b run.sp` in a copy of the noise run folder at ss_hot and 1.62 V) one noise run took 3.4 to 3.8 s, against 6.2 to 8.1 s at 9b5d50c, timed the same way on this machine, and 1.9 s before the repair. A tone transient at tt and 1.8 V (`.options klu`, 50 ps step, -40 dBm at 915 MHz, one core) cost 0.63 to 0.65 s per simulated ns between 20 and 40 ns, against 0.43 s before the repair. The spec check of the sign-off took 254 s on eight cores, against 606 s at 9b5d50c with `-j 6`, and 570 s of a 593 s `signoff run` in the CI run on a clean clone of main at 0e5534d on two cores (`taskset -c 0,1 bash .ci/run`, 843 s in all), which gave the same figures as the table.
 
 ## Bias
 

@@ -115,7 +115,7 @@ The pin current leaves MCb's drain on a 1 um metal4 riser straight down to the l
 
 ### Netlist size
 
-The RC netlist of the layout above held 25,032 extracted wire resistors (vss 13,794, vddv 4,426, gn 2,350, vdd 2,011, gp 1,617) and 436 devices, and one noise run of it took about 8 s on one core. Magic reads a row of single cuts back from GDS as one node per cut, so the layout now draws every strip contact, gate pad, tap ring side and via as areas at least two cuts wide, which come back as one node each, and ties the ring bodies through contact areas cut into pieces so that M1's and M2's body resistance stays near that of a ring of single cuts. MH is drawn as 40 fingers of 25 um in an n-tap ring of its own on vdd, with metal2 bars across the fingers for drains and sources, and C_dd as 30 fingers of 20 um in one p-tap ring, joined by metal1 bars. Neither device's gate resistance matters. That layout's RC netlist held 4,872 wire resistors (vss 1,528, vddv 1,260, gn 679, gp 579, rfout 490, vdd 161, enb 118, ibias 38, the rest 19) and 286 devices, and one noise run took 1.9 s on one core.
+At 9b5d50c the RC netlist held 25,032 extracted wire resistors (vss 13,794, vddv 4,426, gn 2,350, vdd 2,011, gp 1,617) and 436 devices, and one noise run of it took about 8 s on one core. Magic reads a row of single cuts back from GDS as one node per cut, so the layout now draws every strip contact, gate pad, tap ring side and via as areas at least two cuts wide, which come back as one node each, and ties the ring bodies through contact areas cut into pieces so that M1's and M2's body resistance stays near that of a ring of single cuts. MH is drawn as 40 fingers of 25 um in an n-tap ring of its own on vdd, with metal2 bars across the fingers for drains and sources, and C_dd as 30 fingers of 20 um in one p-tap ring, joined by metal1 bars. Neither device's gate resistance matters. That layout's RC netlist held 4,872 wire resistors (vss 1,528, vddv 1,260, gn 679, gp 579, rfout 490, vdd 161, enb 118, ibias 38, the rest 19) and 286 devices, and one noise run took 1.9 s on one core.
 
 The NF repair adds the cascode row (116 fingers), MF, R_c and C_c, and widens M1 to 120 fingers and M2 to 112. Its RC netlist holds 7,432 wire resistors (vddv 2,134, vss 1,945, gn 915, gp 614, rfout 608, dp 543, vcas 334, vdd 161, enb 118, ibias 19, db 19, the rest 22) and 451 devices, so it misses the 5,000 resistors that the repair set itself for the wake bench. The count follows the number of device terminals on each net. vddv has 429 terminals, among them the source and body of every M2, MBp, MC2 and MCb finger, and 2,134 resistors, vss has 311 and 1,945, and gn 131 and 915. The repair adds 165 fingers, each with its source, drain, gate and body, and the count rose with them. Two trial layouts, checked by neither DRC nor LVS, moved it little: the small devices' ring contacts on their left and right sides only gave 7,398, and MC2 and MCb in fingers of 5 um gave 6,838 with the mirror left unconnected. Reaching 5,000 would take far fewer fingers of M1 and M2, which costs NF through their gate resistance (see "Gate resistance"), so the count stays and is listed in signoff/pending. The netlist's figures, with the time of a noise run and of a tone transient, are in "Results".
 

@@ -171,6 +171,7 @@ proc lna::draw_rf {xleft yc yrun} {
 namespace eval lna {
     variable m2_gap 0.69
     variable m2_inset [expr {$lna::ring_width + 0.35 + 0.145}]
+    variable well_margin [expr {0.58 + $lna::ring_width}]
 }
 
 # Place the halves of a split row about its centre part, centred on xc
@@ -277,12 +278,10 @@ proc lna::draw_mc {xc yc} {
     dict set band mc_drain [list [strap $left $left_nets rfout {*}$lower] [strap $right $right_nets rfout {*}$lower]]
     dict set band mc_source [list [strap $left $left_nets dp {*}$upper] [strap $right $right_nets dp {*}$upper]]
     dict set band mcb_drain [strap $centre $centre_nets ibias {*}$lower]
-    dict set band mcb_source [strap $centre $centre_nets db {*}$upper]
+    strap $centre $centre_nets db {*}$upper
     dict set band mc_lower $lower
     dict set band mc_upper $upper
     dict set band mc_links $links
-    dict set band mc_link_y [list $ylow $yhigh]
-    dict set band mc_parts [list $left $centre $right]
     dict set band mc_strips [list [lindex [dict get $left strips] 0 0] [lindex [dict get $right strips] end 0]]
     return $centre
 }
@@ -310,10 +309,8 @@ proc lna::draw_m2 {xc yc} {
     jumpers $top
     gate_tie $left 0 0
     gate_tie $right $half [expr {$half + 1}]
-    foreach side {top bottom} {
-        set bars [gate_bars $diode $diode_fingers $side ibias 0]
-        dict set band mbp_$side [lindex $bars 0]
-    }
+    gate_bars $diode $diode_fingers top ibias 0
+    dict set band mbp_bottom [lindex [gate_bars $diode $diode_fingers bottom ibias 0] 0]
 
     # Strap drains on the lower half, towards the cascodes, and sources on
     # the upper, MBp's on the same bar as M2's centre fingers
@@ -355,7 +352,6 @@ proc lna::draw_m2 {xc yc} {
     dict set band m2_nets [list $left_nets $diode_nets $right_nets]
     dict set band m2_source $upper
     dict set band m2_links $links
-    dict set band m2_link_y [list $ylow $yhigh]
     dict set band m2_stacks $stacks
     dict set band m2_jumper [list [expr {[lindex $jumper 0] + 0.5}] [expr {[lindex $jumper 1] - 0.5}]]
     dict set band m2_strips [list [lindex [dict get $left strips] 0 0] [lindex [dict get $right strips] end 0]]
@@ -372,22 +368,20 @@ proc lna::draw_well {} {
     lassign [dict get $band m2_strips] b1 b2
     set x1 [expr {min($a1, $b1) - $m2_inset}]
     set x2 [expr {max($a2, $b2) + $m2_inset}]
-    set margin [expr {0.58 + $lna::ring_width}]
-    set y1 [expr {[dict get $band mc_y] + [lindex [gate_span {lna_mc2s lna_mcb}] 0] - $margin}]
-    set y2 [expr {[dict get $band m2_y] + [lindex [gate_span {lna_m2s lna_mbp}] 1] + $margin}]
+    variable well_margin
+    set y1 [expr {[dict get $band mc_y] + [lindex [gate_span {lna_mc2s lna_mcb}] 0] - $well_margin}]
+    set y2 [expr {[dict get $band m2_y] + [lindex [gate_span {lna_m2s lna_mbp}] 1] + $well_margin}]
     lassign [dict get $band ibias_exit] xi yi
     tap_ring $x1 $y1 $x2 $y2 ntap [list [list top [expr {$xi - 0.54}] [expr {$xi + 0.54}]]] \
         [list top $lna::body_piece bottom $lna::body_piece]
     set ring [list $x1 $y1 $x2 $y2]
-    foreach key {m2_parts mc_parts} {
-        set parts {}
-        foreach part [dict get $band $key] {
-            dict set part ring $ring
-            dict set part ring_width $lna::ring_width
-            lappend parts $part
-        }
-        dict set band $key $parts
+    set parts {}
+    foreach part [dict get $band m2_parts] {
+        dict set part ring $ring
+        dict set part ring_width $lna::ring_width
+        lappend parts $part
     }
+    dict set band m2_parts $parts
     lassign [dict get $band m2_parts] left diode right
     ring_tie $left 0 left
     ring_tie $right [expr {[size m2_nf] / 2 + 1}] right
@@ -601,10 +595,10 @@ proc lna::draw_cc {x y} {
 # the well, and the M2 row 0.6 um of metal1 clear over the cascodes' gate
 # bars. Both offsets are from the M1 centre line.
 proc lna::row_offsets {} {
-    set margin [expr {0.58 + $lna::ring_width}]
+    variable well_margin
     lassign [gate_span {lna_mc2s lna_mcb}] cmin cmax
     lassign [gate_span {lna_m2s lna_mbp}] pmin pmax
-    set mc [expr {[lindex [shape lna_m1 ring] 3] + 0.4 + 0.18 - $cmin + $margin}]
+    set mc [expr {[lindex [shape lna_m1 ring] 3] + 0.4 + 0.18 - $cmin + $well_margin}]
     return [list $mc [expr {$mc + $cmax - $pmin + 1.4}]]
 }
 
@@ -613,8 +607,8 @@ proc lna::band_reach {} {
     variable bus_gap
     variable bus_height
     lassign [row_offsets] mc m2
-    set margin [expr {0.58 + $lna::ring_width}]
-    set well [expr {$m2 + [lindex [gate_span {lna_m2s lna_mbp}] 1] + $margin}]
+    variable well_margin
+    set well [expr {$m2 + [lindex [gate_span {lna_m2s lna_mbp}] 1] + $well_margin}]
     set mid [expr {$m2 / 2.0}]
     set ys [list [expr {[lindex [shape lna_m1 ring] 1] - $bus_gap - $bus_height}] \
                 [expr {$well + $bus_gap + $bus_height}]]
@@ -649,7 +643,6 @@ proc lna::draw_band {xleft yc} {
     set half [expr {max($half, ($rx2 - $rx1) / 2.0)}]
     set m1 [draw_m1 [expr {$xleft + $half - ($rx2 - $rx1) / 2.0}] $yc]
     set xc [dict get $m1 x]
-    dict set band xc $xc
     dict set band mc_y $ymc
     dict set band m2_y $yp
     draw_mc $xc $ymc

@@ -25,9 +25,15 @@ proc benchdeck::header {corner temp vdd} {
     return [list ".lib $library $corner" ".temp $temp" ".param vdd=$vdd"]
 }
 
-# A stand-in for the block with the block's ports and the given elements
+# A stand-in for the block with the block's ports and the given elements.
+# Every inner net that the benches print for the guard is held at vss through
+# a noiseless 1 Mohm, so that a stand-in has each of them.
 proc benchdeck::stand_in {args} {
-    return [join [list ".subckt lna vdd vss rfin rfout en fc ibias" {*}$args ".ends"] \n]
+    set held {}
+    foreach net {gn gp vddv vcas dp db} {
+        lappend held "Rheld_$net $net vss 1meg noisy=0"
+    }
+    return [join [list ".subckt lna vdd vss rfin rfout en fc ibias" {*}$args {*}$held ".ends"] \n]
 }
 
 # Put the kit's corner, temperature, supply and the block in front of a bench,

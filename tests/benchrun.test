@@ -139,7 +139,7 @@ proc stand_in_settings {folder temp cells} {
         close $channel
     }
     return [list SIGNOFF_DIR=$folder SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
-        SIGNOFF_TEMP=$temp SIGNOFF_CORNER=tt]
+        SIGNOFF_TEMP=$temp SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt]
 }
 
 # A matched input of 5 ohm of wire and a 45 ohm termination, a VCVS to the output.
@@ -226,13 +226,20 @@ test runner-ngspice-error {an ngspice error gives a one-line error and a non-zer
         [file exists [file join $folder ngspice.log]]
 } -result {1 {} 1 1}
 
-# Write a small bench deck of a resistor with the given .control lines
+# The line on which the benches print their operating point for the guard
+set guardLine [lsearch -inline -regexp [split [benchrun::readText \
+    [file join $benchdeck::root benches lna ac.sp]] \n] {> guard_on\.txt$}]
+
+# Write a small bench deck of the stand-in on a loaded supply with the given
+# .control lines after its guarded operating point
 proc small_bench {folder args} {
+    global guardLine
     file mkdir $folder
     set path [file join $folder bench.sp]
     set channel [open $path w]
-    puts $channel [join [list "Runner check" "Vs in 0 1" "R1 in 0 1k" \
-        ".control" "op" {*}$args ".endc" ".end"] \n]
+    puts $channel [join [list "Runner check" "Vdd vdd 0 1.8" "Rload vdd 0 1k" \
+        "Xdut vdd 0 rfin rfout en fc ibias lna" \
+        ".control" "op" $guardLine {*}$args ".endc" ".end"] \n]
     close $channel
     return $path
 }

@@ -1,5 +1,7 @@
 LNA dc bench: supply current enabled and disabled
 
+.include $ROOT/benches/lna/options.spice
+
 * Supply through a 0 V sense source at the vdd pin
 Vdd vsup 0 {vdd}
 Vsense vsup vdd 0
@@ -16,17 +18,19 @@ Cload rfout 0 0.2p
 Xdut vdd 0 rfin rfout en fc ibias lna
 
 .control
-* Enabled
+* Enabled, with the operating point that run.tcl checks
 op
+print v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vcas) v(xdut.dp) v(xdut.db) v(rfout) v(ibias) i(vdd) > guard_on.txt
 let idd_ma = i(vsense) * 1e3
 let vrfout = v(rfout)
 let ipin_ua = i(vpin) * 1e6
 let mirror_ratio = (i(vsense) - i(vpin)) / i(vpin)
 print idd_ma vrfout ipin_ua mirror_ratio
 
-* Disabled
+* Disabled, checked the same way
 alter Ven dc = 0
 op
+print v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vcas) v(xdut.dp) v(xdut.db) v(rfout) v(ibias) i(vdd) > guard_off.txt
 let ioff_ua = i(vsense) * 1e6
 print ioff_ua
 .endc

@@ -1,6 +1,7 @@
 LNA noise bench: noise figure from a 50 ohm source at 290 K
 
 .include $ROOT/cells/lna/sizes.spice
+.include $ROOT/benches/lna/options.spice
 
 * Supply, enabled, fast-charge open
 Vdd vdd 0 {vdd}
@@ -35,6 +36,10 @@ Vnf nf2 0 0
 Fnf rfout xdut.gn Vnf 1
 
 .control
+* Operating point, which run.tcl checks before it passes on any figure
+op
+print v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vcas) v(xdut.dp) v(xdut.db) v(rfout) v(ibias) i(vdd) > guard_on.txt
+
 noise v(rfout) Vs lin 1 915e6 915e6 1
 setplot noise1
 

@@ -21,6 +21,7 @@ namespace eval benchrun {
 lappend auto_path [file join $benchrun::root lib]
 package require danfit
 source [file join $benchrun::root benches lna shares.tcl]
+source [file join $benchrun::root benches lna guard.tcl]
 
 # Print a progress line
 proc benchrun::say {message} {
@@ -348,6 +349,10 @@ proc benchrun::main {arguments} {
     if {![number $temp]} {
         error "SIGNOFF_TEMP \"$temp\" is not a number"
     }
+    set vdd [setting VDD]
+    if {![number $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD \"$vdd\" is not a positive number"
+    }
     set scale [bodyScale $temp]
     if {![file isfile $header]} {
         error "no header $header"
@@ -366,11 +371,13 @@ proc benchrun::main {arguments} {
     set correctedPath [file join $folder $netlistName]
     writeText $correctedPath $corrected
 
-    # Simulate, with no stale noise terms left from an earlier run
+    # Simulate, with no stale noise terms or operating points left from an
+    # earlier run
     set names [expectedFigures $bench]
     set terms [termsName $bench]
-    if {$terms ne ""} {
-        file delete [file join $folder $terms]
+    set guarded [guard::wanted $bench]
+    foreach name [concat $terms [dict values $guarded]] {
+        file delete [file join $folder $name]
     }
     set deck [assemble $bench $header $correctedPath]
     set start [clock milliseconds]
@@ -378,6 +385,11 @@ proc benchrun::main {arguments} {
     set output [simulate $deck $folder]
     say [format "ngspice done in %.1f s, output in %s" \
         [expr {([clock milliseconds] - $start) / 1000.0}] $logName]
+
+    # Check the operating point before any figure
+    foreach line [guard::judge $bench $folder $vdd] {
+        say $line
+    }
 
     # Collect the figures
     set values [figures $output $names]

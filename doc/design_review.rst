@@ -314,3 +314,38 @@ operating point from four of five starting states (the fifth ended at gn of
 with every new device off, the wake row met in 8.6 to 33.7 ns at three
 corners, and a noise share of 0.38% from MC2 and 0.001% from MF. It ran no
 RC extraction, no wake at all 27 points and no wake over mismatch samples.
+
+A draw of mismatch samples beyond the sign-off's 40 seeds, on the RC
+netlist at 9a4f9ec, found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Status
+   * - 25
+     - The direct Newton solve of the block's operating point lands outside
+       the supplies in 12 of 1,000 mismatch runs (gn at 1213 V or -10.6 V,
+       vcas at 660 V, the vdd source taking in up to 28 mA), where the body
+       of R_f or R_c is a negative resistance and supplies the power. The
+       figures are then gain -27 dB, NF 10.8 dB or idd 0.58 mA, which the
+       maximum-only current row passes. Samples 9 and 37 at tt_hot lie within
+       the sign-off's seeds, which ran at tt_cold only.
+     - serious
+     - Every bench includes benches/lna/options.spice (``.options
+       noopiter``, gmin stepping from the first iteration) and checks its
+       operating point in run.tcl before it gives a figure: every probed net
+       within 0.2 V of the supplies, and the vdd source never taking current
+       in. Rows idd_mc_hot, gain_mc_hot and nf_mc_hot repeat the mismatch
+       rows at tt_hot.
+     - tests/guard.test, ``oppoint-without-options`` and
+       ``oppoint-with-options`` in tests/oppoint.test (schematic, tt_cold,
+       sample 57), the three tt_hot rows in ``signoff run``, and the score of
+       1,800 runs in the design notes, "Operating point" (31 outside the
+       supplies without the options, none with them)
+     - covered

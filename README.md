@@ -25,7 +25,7 @@ The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and th
 | lib/danfit/ | The Tcl package, one file for each stage of an extraction |
 | cells/lna/ | The block's netlist (lna.spice) and its sizes (sizes.spice) |
 | layout/lna/ | Magic Tcl that draws the block from the sizes file |
-| benches/lna/ | ngspice benches ac.sp, noise.sp and dc.sp, and run.tcl, through which `signoff` runs ac.sp and noise.sp |
+| benches/lna/ | ngspice benches ac.sp, noise.sp and dc.sp, their shared include files, and run.tcl, through which `signoff` runs them and which checks their operating point |
 | signoff/ | lna.toml, the locked lna.limits.toml and the pending list |
 | tests/ | tcltest files, the runner all.tcl, tests/cases/ for inputs written here |
 | doc/ | Design notes of the block and the design review table |
@@ -161,9 +161,11 @@ The design, its sizes and the reasons for them are in doc/lna_design.md. The ben
 | benches/lna/noise.sp | .noise at 915 MHz, NF referred to a 290 K source | noise.nf_db, noise.rf_share, noise.wire_share, noise.share_* |
 | benches/lna/dc.sp | Operating point with en high, then with en low | dc.idd_ma, dc.ipin_ua, dc.mirror_ratio, dc.ioff_ua |
 
-ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs the ac and noise benches as commands through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. On every netlist it prints the noise budget (benches/lna/shares.tcl): the shares of the output noise power from the source (share_source), M1 (share_m1, with its 1/f part in share_m1_flicker), M2 (share_m2), R_f's body and heads (share_rf_body, share_rf_heads), the wires (share_wires) and the rest (share_rest). The groups are taken from the netlist's nets, so they hold on the renumbered RC netlist too, and they must add up to the total. noise_shares.txt in the run folder gives each group's share and term count. The dc bench stays a plain deck. R_f and R_B carry no DC current, and R_c's few microamperes set only the cascode gate that both legs share.
+ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs every bench as a command through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. On every netlist it prints the noise budget (benches/lna/shares.tcl): the shares of the output noise power from the source (share_source), M1 (share_m1, with its 1/f part in share_m1_flicker), M2 (share_m2), R_f's body and heads (share_rf_body, share_rf_heads), the wires (share_wires) and the rest (share_rest). The groups are taken from the netlist's nets, so they hold on the renumbered RC netlist too, and they must add up to the total. noise_shares.txt in the run folder gives each group's share and term count. The dc bench goes through the same script, so R_c, which sets the cascode gate vcas at the cold corners, carries its tempco there too.
 
-signoff/lna.toml adds two rows of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget, and dc.mirror_ratio, (idd - I_pin) / I_pin with I_pin read through a 0 V source in the bench's sink, within 5% of the drawn 28 at every corner and supply.
+The block has more than one DC solution in ngspice, because the body of a res_xhigh_po becomes a negative resistance far outside the supplies (see "Operating point" in the design notes). Every bench therefore includes benches/lna/options.spice, which makes ngspice step gmin from the first iteration of every operating point (`.options noopiter`), and checks the operating point before it gives a figure. Each bench runs `op` first and prints gn, gp, vddv, vcas, dp, db, rfout, ibias and the current of its vdd source to guard_on.txt in the run folder, and the dc bench prints them again with en low to guard_off.txt. run.tcl (benches/lna/guard.tcl) fails the run with one line when a net lies more than 0.2 V below vss or above vdd, or when the vdd source takes current in or, with en high, delivers none. signoff then has no figure from that run, so the row that needs it fails.
+
+signoff/lna.toml adds rows of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget, dc.mirror_ratio, (idd - I_pin) / I_pin with I_pin read through a 0 V source in the bench's sink, within 5% of the drawn 28 at every corner and supply, and idd_mc_hot, gain_mc_hot and nf_mc_hot, which repeat the specification's 40 mismatch samples of current, gain and NF at tt_hot. signoff runs the specification's mismatch rows at tt_cold only, and gain and NF are worst hot.
 
 While you design, `signoff sim signoff/lna.toml ac --schematic --corner tt` runs one bench on the schematic and prints what it measures.
 

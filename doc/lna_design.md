@@ -266,7 +266,7 @@ Each candidate below was run on the schematic with `signoff sim signoff/lna.toml
 | Cascode, M1 300 um, R_f l 1.20 um | -13.74 (ff_cold 1.62 V) | 21.76 (ff_hot 1.62 V) | 3.58 | 3.48 | 3.45 | 2.89 | 17.80 |
 | Cascode, M1 300 um, M2 and MC2 300 um (30 to 1), R_f l 1.05 um | -15.34 (ff_cold 1.62 V) | 21.28 (ff_hot 1.62 V) | 3.57 | 3.47 | 3.44 | 3.09 | 17.13 |
 
-The runs with R_c at 100 kohm and at 25 kohm differ by at most 0.01 dB, and the table's taken row is the one with 25 kohm. With R_f halved at l = 0.62 um in the cascoded block, the ac bench's operating point at tt_hot and 1.8 V converged to an unphysical solution (gn at -4.3 V), so that run gives no figure.
+The runs with R_c at 100 kohm and at 25 kohm differ by at most 0.01 dB, and the table's taken row is the one with 25 kohm. With R_f halved at l = 0.62 um in the cascoded block, the ac bench's operating point at tt_hot and 1.8 V converged to an unphysical solution (gn at -4.3 V), so that run gave no figure. It was the fault described in "Operating point". Repeated on the present benches (`signoff sim signoff/lna.toml ac --schematic --corner tt_hot --samples 0` on a copy with R_f at w 5.73 um and l 0.62 um), it lands on the physical point with and without the bench options, with a gain of 13.66 dB at 1.8 V.
 
 The schematic NF was 0.43 dB below the RC netlist's at ss_hot and 1.62 V before the repair, so R_f at l = 1.05 um and M1 at 300 um leave the most margin that S11 allows after extraction, where S11 at ff_cold lost about 2.4 dB. A longer R_f (1.20 um) would gain 0.08 dB of NF and leave about 1.3 dB of S11 after extraction. A ratio of 30 would gain 0.09 dB for 0.2 mA more, and was left for the margin of the current row.
 
@@ -276,11 +276,53 @@ The specification's R_f-halved fault fails the gain row only with R_f at l = 0.7
 
 The kit's res_xhigh_po model has a voltage-dependent body resistance. ngspice 45 turns such a resistor into a behavioural source that carries no noise and none of the body's temperature coefficient (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C). Only the two heads of R_f (about 90 ohm of it) are noisy and follow temperature in simulation. tests/nf.test measures this: the kit's R_f alone gives 0.16 of 4kTR at 27 C.
 
-signoff runs the ac and noise benches through benches/lna/run.tcl, which applies the body's tempco. It copies the netlist into the run folder with the length of every res_xhigh_po body (l - 0.0592 um) scaled by k = 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's temperature, with tc1 = -2.47e-3 for the 2000 ohm sheet of the typical resistor corner. This gives k = 1.172 at -40 C and 0.862 at 85 C, for R_f and R_B alike. tests/tempco.test holds R_f through this rewrite to the resistance computed from the model's head and body formulas within 1% at -40 and 85 C (624.69 and 478.21 ohm for l = 0.70 um, equal to the hand value in every printed digit), and shows that the kit's R_f without it is 12.6% low at -40 C.
+signoff runs every bench through benches/lna/run.tcl, which applies the body's tempco. It copies the netlist into the run folder with the length of every res_xhigh_po body (l - 0.0592 um) scaled by k = 1 + tc1 (T - 25) + tc2 (T - 25)^2 at the corner's temperature, with tc1 = -2.47e-3 for the 2000 ohm sheet of the typical resistor corner. This gives k = 1.172 at -40 C and 0.862 at 85 C, for R_f, R_B and R_c alike. tests/tempco.test holds R_f through this rewrite to the resistance computed from the model's head and body formulas within 1% at -40 and 85 C (624.69 and 478.21 ohm for l = 0.70 um, equal to the hand value in every printed digit), and shows that the kit's R_f without it is 12.6% low at -40 C.
 
 The noise bench adds the missing Norton current of R_f's body across R_f. A shorted copy of R_f, with the model's sheet resistance and widths, a noisy body with the body's tempco and noiseless heads, gives that current, and a unity CCCS places it between rfout and gn. With it, R_f gives 1.000 of 4kTR at -40, 27 and 85 C in tests/nf.test. R_B has the same gap, but its noise reaches the input only through C_p and R_B's 100 kohm, so it is left out.
 
 The rewrite leaves three smaller effects. tc1 follows the sheet resistance, so a corner with res = "high" or "low" would need its own value, and no locked corner sets res. The body's mismatch sigma scales with 1/sqrt(w l), so it moves by about 8% at the cold and hot corners. The resistor's parasitic capacitance and voltage coefficient see the scaled length.
+
+## Operating point
+
+The block's DC equations have more than one solution in ngspice, and a direct Newton solve can land on one that no circuit on a 1.8 V supply reaches. The element that makes this possible is the body of the res_xhigh_po. The kit multiplies its body resistance by 1 - bp2 + bp2 sqrt(1 + (bq2 E V)^2), with bp2 = -0.1228, bq2 = 1.304, V the body voltage and E a factor of the body's length and width. The factor falls with |V| and reaches zero at |V| = 9.09 / (bq2 E), which is 8.76 V for R_f (w 2.85 um, l 1.05 um), 57 V for R_c and 172 V for R_B at their drawn lengths, and 7.70 V for R_f at 85 C, where run.tcl shortens the body for its tempco. Past that voltage the body is a negative resistance, and it delivers power. A DC sweep of R_f alone, driven by a voltage source across it, shows the body voltage reaching 8.09 V at 133 mA and still rising toward that limit.
+
+In every unphysical run that was looked into, a res_xhigh_po body supplies the power. The table gives the operating point of `op` in copies of run folders of the draw below, with the body's voltage from its internal nodes and its current from its head resistor.
+
+| Run (RC netlist unless named) | Operating point | Power delivered |
+|---|---|---|
+| ac, tt_hot, sample 37 | gn 1213 V, vcas 645 V, rfout -0.80 V | R_f's body 14.6 W (-1215 V with 12.0 mA against it), R_c's body 1.42 W (646 V, 2.19 mA), the vdd source 9.1 mW |
+| ac, tt_cold, sample 93 | gn -10.59 V, rfout 3.01 V, vddv 1.93 V | R_f's body 467 mW (16.5 V, 28.3 mA), while the vdd source takes in 50.8 mW |
+| noise, tt, sample 64 | gn -9.77 V, rfout 2.97 V | R_f's body 400 mW (15.4 V, 25.9 mA), while the vdd source takes in 46.4 mW |
+| dc, tt_hot, sample 9 | vcas 660 V, gn = rfout 0.637 V | R_c's body 1.48 W (660 V, 2.24 mA) |
+| dc, tt, sample 2, en low | gn 33.1 V, rfout -0.17 V | R_f's body 503 mW (-34.8 V, 14.5 mA), with the header off |
+| dc, tt_cold, sample 57, schematic | gn -5.80 V, rfout 3.08 V | R_f's body 622 mW (13.0 V, 47.9 mA), while the vdd source takes in 86 mW |
+
+At gn of 1213 V the 12 mA of R_f leaves through the off pull-down on gn as BSIM4 substrate current into vss, and at vcas of 646 V the 2.19 mA of R_c leaves through the follower MF the same way. Where gn lies 10 V below vss, rfout sits near 3 V and vddv near 1.93 V, above the 1.8 V pin, so the header carries current back into the vdd source.
+
+### Fix
+
+Every bench includes benches/lna/options.spice, which sets `.options noopiter`. ngspice then skips the direct Newton solve and starts every operating point with gmin stepping, which begins with a large conductance from every node to ground and steps it down to the circuit's own gmin. Each `op`, and the operating point that each `ac` and `noise` computes for itself, starts again from ngspice's initial junction voltages, so one physical `op` does not carry over to the next analysis, and the option must hold for all of them. At ac, tt_hot, sample 37, an `op` under noopiter gave gn 0.738 V, and a plain `op` after it in the same run gave 1213 V again. A nodeset was not used, because it would name the answer. It also binds gmin stepping: a probe on the schematic at tt with a nodeset near the point of sample 64 (gn -9.77 V, rfout 2.97 V, vddv 1.92 V) ended at gn -5.25 V with the vdd source taking in 40.6 mA, with and without noopiter.
+
+Each bench then checks its operating point before it gives a figure. It runs `op` first and prints gn, gp, vddv, vcas, dp, db, rfout, ibias and the current of its vdd source to guard_on.txt, and the dc bench prints the same with en low to guard_off.txt. benches/lna/guard.tcl fails the run with one line when a net lies more than 0.2 V below vss or above vdd (it names the net farthest out), when the vdd source takes current in, or when it delivers none with en high. signoff then has no figure from that run, and the row that needs it fails. Because every `op` of a bench starts from the same state with the same options, the guarded `op` is the one that the analyses find.
+
+tests/guard.test holds each bound just inside and just outside, the worst net in both orders, a missing net, a missing file and garbled lines, and runs the runner on stand-ins that break each bound. tests/oppoint.test runs the dc and ac benches on the schematic at sample 57 of the kit's mismatch library at tt, -40 C and 1.8 V (`.lib ... tt_mm` with `.option seed=57`, which loads the same files and switches as the header that signoff writes for tt_cold, sample 57, and lands at the same gn). Without the bench options both benches land at gn of -5.80 V and the guard voids them. With them, the dc bench gives 2.69 mA and the ac bench 23.64 dB of gain and -17.69 dB of S11.
+
+### Score
+
+The score was run once after the fix, outside CI, on the RC netlist of the present layout (unchanged since 9a4f9ec) and, for R_f halved, on the schematic. The first column is the same draw on a copy of the project without benches/lna/options.spice, with the guard in place, so that every unphysical run is counted. Each RC draw is `signoff sim -j 7 signoff/lna.toml ac noise dc --corner tt_cold,tt,tt_hot --samples 200` (200 samples at each of the three corners for each bench, and the nine nominal points), and each R_f case is `signoff sim -j 1 signoff/lna.toml ac noise dc --schematic --at vdd=1.62,1.8,1.98 --samples 0` on a copy with R_f at w 5.73 um.
+
+| Draw | Runs | Without the bench options | With them |
+|---|---|---|---|
+| ac, RC netlist, 200 samples at tt_cold, tt and tt_hot | 600 | 11 outside the supplies (tt_cold 2, tt 6, tt_hot 3) | 0 |
+| noise, the same | 600 | 5 (tt_cold 1, tt 3, tt_hot 1) | 0 |
+| dc, the same | 600 | 15 (tt_cold 3, tt 9, tt_hot 3), 5 of them with en low | 0 |
+| R_f halved, schematic, 27 points, ac, noise and dc | 81 | 0 | 0 |
+
+Each unphysical run was voided by the guard, and with the bench options no run was voided and no run missed a row. With them, the 600 samples of each bench gave gain 20.56 to 22.82 dB and S11 -14.25 to -11.51 dB, NF 2.36 to 4.15 dB (worst at tt_hot, sample 134) and 2.57 to 3.09 mA (worst at tt_hot, sample 185). The nine nominal points moved by at most 1.1e-4 dB in S11, 4.0e-5 dB in gain, 2.0e-5 dB in NF and 1.7e-7 mA in idd. With R_f halved the least gain is 16.98 dB (ff_hot, 1.62 V) and the worst S11 -14.20 dB (ss_hot, 1.98 V), with and without the options, so that fault still survives both rows (design review finding 17).
+
+Which samples land outside depends on details of the deck. Of the twelve runs that the first draw at 9a4f9ec found, seven landed outside again in the first column (ac at tt_hot, samples 9, 37 and 80, ac at tt_cold, samples 93 and 106, and noise at tt, samples 64 and 78), and ac at tt_cold, sample 198 and the four dc runs did not, while 24 others did. The dc bench now also scales R_c and R_B for their tempco, which changes the circuit that its Newton solve sees. No cause was found for ac at tt_cold, sample 198, whose run folder of the first draw was not kept. A draw of 400 dc runs on the schematic without the options (tt_cold and tt_hot, 200 samples each) found two, tt_cold samples 57 and 87, and sample 57 is the case of tests/oppoint.test.
+
+The fix costs run time, because gmin stepping takes several Newton solves for each operating point and an ac run now solves three of them (its guard and its two sweeps). In the two draws above, on seven cores of this machine, a run took on average 10.9 s against 9.7 s for ac, 7.0 s against 5.6 s for noise and 9.3 s against 7.4 s for dc, and each draw took 43 and 36 minutes.
 
 ## Gate resistance
 

@@ -103,20 +103,20 @@ test guard-missing-supply {a printout without the supply current fails} -body {
 } -result {the operating point with en low has no i(vdd)}
 
 test guard-read {print's lines are read, name to value} -body {
-    benchrun::guard::values "v(xdut.gn) = 7.377411e-01\n\ni(vdd) = -2.79181e-03\n"
+    benchrun::printedValues "v(xdut.gn) = 7.377411e-01\n\ni(vdd) = -2.79181e-03\n" "operating point"
 } -result {v(xdut.gn) 7.377411e-01 i(vdd) -2.79181e-03}
 
 test guard-garbled {a garbled value fails} -body {
-    benchrun::guard::values "v(xdut.gn) = 7.37.7e-01\n"
+    benchrun::printedValues "v(xdut.gn) = 7.37.7e-01\n" "operating point"
 } -returnCodes error -result {garbled operating point line "v(xdut.gn) = 7.37.7e-01"}
 
 test guard-not-a-line {a line without a value fails} -body {
-    benchrun::guard::values "v(xdut.gn) = 7.3e-01\nNo. of Data Rows : 1\n"
+    benchrun::printedValues "v(xdut.gn) = 7.3e-01\nNo. of Data Rows : 1\n" "operating point"
 } -returnCodes error -result {garbled operating point line "No. of Data Rows : 1"}
 
 test guard-twice {a value printed twice fails} -body {
-    benchrun::guard::values "v(rfout) = 0.7\nv(rfout) = 0.8\n"
-} -returnCodes error -result {operating point value v(rfout) appears twice}
+    benchrun::printedValues "v(rfout) = 0.7\nv(rfout) = 0.8\n" "operating point"
+} -returnCodes error -result {operating point v(rfout) appears twice}
 
 test guard-bad-supply {a supply that is not a positive number fails} -body {
     list [catch {benchrun::guard::check $physical 0 on} first] $first \
@@ -127,8 +127,16 @@ test guard-missing-file {a guard file that ngspice did not write fails} -body {
     set folder [file join $runs missing-file]
     file delete -force $folder
     file mkdir $folder
-    benchrun::guard::judge "print v(rfout) > guard_on.txt" $folder 1.8
+    benchrun::guard::judge {on guard_on.txt} $folder 1.8
 } -returnCodes error -match glob -result {ngspice wrote no operating point to */guard_on.txt}
+
+test guard-garbled-file {a garbled line in the guard file fails the judgement} -body {
+    set folder [file join $runs garbled-file]
+    file delete -force $folder
+    file mkdir $folder
+    benchrun::writeText [file join $folder guard_on.txt] "v(xdut.gn) = 7.3e-01\nv(xdut.gp) = nan\n"
+    benchrun::guard::judge {on guard_on.txt} $folder 1.8
+} -returnCodes error -result {garbled operating point line "v(xdut.gp) = nan"}
 
 puts "guard.test: the benches print the guard"
 

@@ -34,25 +34,6 @@ proc benchrun::guard::wanted {bench} {
     return $wanted
 }
 
-# Read the values that print wrote, name to value
-proc benchrun::guard::values {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![::benchrun::number $value]} {
-            error "garbled operating point line \"[string trim $line]\""
-        }
-        set name [string tolower $name]
-        if {[dict exists $values $name]} {
-            error "operating point value $name appears twice"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 # Name of a net for the message, v(xdut.gn) as gn
 proc benchrun::guard::netName {name} {
     regexp {^v\((?:xdut\.)?([^()]+)\)$} $name -> name
@@ -112,17 +93,17 @@ proc benchrun::guard::check {values vdd state} {
     return $delivered
 }
 
-# Judge every operating point that the bench printed in a run folder, and
-# return a line for each
-proc benchrun::guard::judge {bench folder vdd} {
+# Judge every operating point that a bench printed in a run folder, given
+# the files of its states, and return a line for each
+proc benchrun::guard::judge {wanted folder vdd} {
     variable states
     set lines {}
-    dict for {state name} [wanted $bench] {
+    dict for {state name} $wanted {
         set path [file join $folder $name]
         if {![file isfile $path]} {
             error "ngspice wrote no operating point to $path"
         }
-        set values [values [::benchrun::readText $path]]
+        set values [::benchrun::printedValues [::benchrun::readText $path] "operating point"]
         set delivered [check $values $vdd $state]
         set voltages {}
         foreach net {v(xdut.gn) v(xdut.gp) v(xdut.vcas) v(rfout)} {

@@ -211,22 +211,29 @@ proc benchrun::figures {output names} {
     return $ordered
 }
 
-# Parse the noise terms that print all wrote, name to value
-proc benchrun::noiseTerms {text} {
-    set terms [dict create]
+# Parse the lines that print wrote to a file, name to value, for a kind of
+# value named in the errors
+proc benchrun::printedValues {text kind} {
+    set values [dict create]
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} {
             continue
         }
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![number $value]} {
-            error "garbled noise term line \"[string trim $line]\""
+            error "garbled $kind line \"[string trim $line]\""
         }
         set name [string tolower $name]
-        if {[dict exists $terms $name]} {
-            error "noise term $name appears twice"
+        if {[dict exists $values $name]} {
+            error "$kind $name appears twice"
         }
-        dict set terms $name $value
+        dict set values $name $value
     }
+    return $values
+}
+
+# Parse the noise terms that print all wrote, name to value
+proc benchrun::noiseTerms {text} {
+    set terms [printedValues $text "noise term"]
     if {![dict exists $terms onoise_spectrum]} {
         error "the noise terms hold no onoise_spectrum"
     }
@@ -387,7 +394,7 @@ proc benchrun::main {arguments} {
         [expr {([clock milliseconds] - $start) / 1000.0}] $logName]
 
     # Check the operating point before any figure
-    foreach line [guard::judge $bench $folder $vdd] {
+    foreach line [guard::judge $guarded $folder $vdd] {
         say $line
     }
 

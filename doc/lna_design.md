@@ -179,9 +179,14 @@ The worst values below are from `signoff run signoff/lna.toml` on the drawn NF r
 | gain_mc | at least 15 dB | 22.40 dB | tt_cold, sample 6 | 18.20 dB, tt_cold, sample 36 |
 | nf_mc | at most 4.5 dB | 2.47 dB | tt_cold, sample 39 | 3.02 dB, tt_cold, sample 12 |
 | wire_share (the block's own) | at most 0.05 | 0.0405 | tt | 0.0480 |
-| mirror (the block's own) | 26.6 to 29.4 | 27.55 to 28.52 | ss_cold, 1.62 V to ff_hot, 1.98 V | no row (18.16 to 35.38 against 23 on the layout before the repair) |
+| mirror (the block's own) | 26.6 to 29.4 | 27.55 to 28.55 | ss_cold, 1.62 V to ff_hot, 1.98 V | no row (18.16 to 35.38 against 23 on the layout before the repair) |
+| idd_mc_hot (the block's own) | at most 3.5 mA | 3.05 mA | tt_hot, sample 4 | no row |
+| gain_mc_hot (the block's own) | at least 15 dB | 20.60 dB | tt_hot, sample 6 | no row |
+| nf_mc_hot (the block's own) | at most 4.5 dB | 4.11 dB | tt_hot, sample 39 | no row |
 | area (stretch) | at most 15000 um2 | 15396 um2, missed | | 14660 um2 |
 | nf_stretch (stretch) | at most 3.5 dB | 4.14 dB, missed | ss_hot, 1.62 V | 4.94 dB, missed |
+
+The three tt_hot rows and the mirror row's figures are from the CI run on a clean clone at 16c1c55 on two cores, after the dc bench had gone through run.tcl, which scales R_c for its tempco and moved the largest ratio from 28.52 to 28.55. The other rows gave the same worst values in that run. Samples 9 and 37 at tt_hot, which had landed outside the supplies before the fix of "Operating point", gave 20.79 and 20.74 dB of gain there.
 
 NF leaves 0.36 dB to the row at ss_hot and 1.62 V and 0.49 dB at ff_hot and 1.8 V (4.01 dB with 2.93 mA), and is 3.98 dB at ff_hot and 1.98 V, against 4.94, 4.41 and 4.22 dB at 9b5d50c. At tt and 1.8 V it is 3.24 dB, with S11 -12.78 dB, gain 21.72 dB and 2.87 mA. The RC netlist adds 0.48 dB at ss_hot and 1.62 V to the schematic's 3.66 dB.
 
@@ -322,7 +327,7 @@ Each unphysical run was voided by the guard, and with the bench options no run w
 
 Which samples land outside depends on details of the deck. Of the twelve runs that the first draw at 9a4f9ec found, seven landed outside again in the first column (ac at tt_hot, samples 9, 37 and 80, ac at tt_cold, samples 93 and 106, and noise at tt, samples 64 and 78), and ac at tt_cold, sample 198 and the four dc runs did not, while 24 others did. The dc bench now also scales R_c and R_B for their tempco, which changes the circuit that its Newton solve sees. No cause was found for ac at tt_cold, sample 198, whose run folder of the first draw was not kept. A draw of 400 dc runs on the schematic without the options (tt_cold and tt_hot, 200 samples each) found two, tt_cold samples 57 and 87, and sample 57 is the case of tests/oppoint.test.
 
-The fix costs run time, because gmin stepping takes several Newton solves for each operating point and an ac run now solves three of them (its guard and its two sweeps). In the two draws above, on seven cores of this machine, a run took on average 10.9 s against 9.7 s for ac, 7.0 s against 5.6 s for noise and 9.3 s against 7.4 s for dc, and each draw took 43 and 36 minutes.
+The fix costs run time, because gmin stepping takes several Newton solves for each operating point and an ac run now solves three of them (its guard and its two sweeps). In the two draws above, on seven cores of this machine, a run took on average 10.9 s against 9.7 s for ac, 7.0 s against 5.6 s for noise and 9.3 s against 7.4 s for dc, and each draw took 43 and 36 minutes. In CI on a clean clone of main at e798096 on two cores (`taskset -c 0,1 bash .ci/run`, 1,596 s in all) the spec check of `signoff run` took 1,268 s for its 321 bench runs, with the 120 runs of the three tt_hot rows among them. `signoff run` at 9a4f9ec, run at the same time on two other cores, took 547 s in its spec check for 201 runs, so the options and the guard cost about 40% more for each run, and the tt_hot rows the rest.
 
 ## Gate resistance
 

@@ -327,7 +327,7 @@ Each unphysical run was voided by the guard, and with the bench options no run w
 
 Which samples land outside depends on details of the deck. Of the twelve runs that the first draw at 9a4f9ec found, seven landed outside again in the first column (ac at tt_hot, samples 9, 37 and 80, ac at tt_cold, samples 93 and 106, and noise at tt, samples 64 and 78), and ac at tt_cold, sample 198 and the four dc runs did not, while 24 others did. The dc bench now also scales R_c and R_B for their tempco, which changes the circuit that its Newton solve sees. No cause was found for ac at tt_cold, sample 198, whose run folder of the first draw was not kept. A draw of 400 dc runs on the schematic without the options (tt_cold and tt_hot, 200 samples each) found two, tt_cold samples 57 and 87, and sample 57 is the case of tests/oppoint.test.
 
-The fix costs run time, because gmin stepping takes several Newton solves for each operating point and an ac run now solves three of them (its guard and its two sweeps). In the two draws above, on seven cores of this machine, a run took on average 10.9 s against 9.7 s for ac, 7.0 s against 5.6 s for noise and 9.3 s against 7.4 s for dc, and each draw took 43 and 36 minutes. In CI on a clean clone of main at e798096 on two cores (`taskset -c 0,1 bash .ci/run`, 1,596 s in all) the spec check of `signoff run` took 1,268 s for its 321 bench runs, with the 120 runs of the three tt_hot rows among them. `signoff run` at 9a4f9ec, run at the same time on two other cores, took 547 s in its spec check for 201 runs, so the options and the guard cost about 40% more for each run, and the tt_hot rows the rest.
+The fix costs run time, because gmin stepping takes several Newton solves for each operating point and an ac run now solves three of them (its guard and its two sweeps). In the two draws above, on seven cores of this machine, a run took on average 10.9 s against 9.7 s for ac, 7.0 s against 5.6 s for noise and 9.3 s against 7.4 s for dc, and each draw took 43 and 36 minutes. In CI on a clean clone of main at e798096 on two cores (`taskset -c 0,1 bash .ci/run`, 1,596 s in all) the spec check of `signoff run` took 1,268 s for its 321 bench runs, with the 120 runs of the three tt_hot rows among them. `signoff run` at 9a4f9ec, run at the same time on two other cores, took 547 s in its spec check for 201 runs, so the options and the guard cost about 45% more for each run (3.95 s against 2.72 s of the two cores), and the tt_hot rows the rest.
 
 ## Gate resistance
 

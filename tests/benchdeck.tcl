@@ -9,6 +9,7 @@ lappend auto_path [file join $benchdeck::root lib]
 package require danfit
 
 set benchdeck::library [danfit::kit::library]
+source [file join $benchdeck::root benches lna guard.tcl]
 
 # Read a bench deck from the project
 proc benchdeck::read {path} {
@@ -26,12 +27,14 @@ proc benchdeck::header {corner temp vdd} {
 }
 
 # A stand-in for the block with the block's ports and the given elements.
-# Every inner net that the benches print for the guard is held at vss through
-# a noiseless 1 Mohm, so that a stand-in has each of them.
+# Every inner net that the guard reads is held at vss through a noiseless
+# 1 Mohm, so that a stand-in has each of them.
 proc benchdeck::stand_in {args} {
     set held {}
-    foreach net {gn gp vddv vcas dp db} {
-        lappend held "Rheld_$net $net vss 1meg noisy=0"
+    foreach name $::benchrun::guard::nets {
+        if {[regexp {^v\(xdut\.(\w+)\)$} $name -> net]} {
+            lappend held "Rheld_$net $net vss 1meg noisy=0"
+        }
     }
     return [join [list ".subckt lna vdd vss rfin rfout en fc ibias" {*}$args {*}$held ".ends"] \n]
 }

@@ -4,6 +4,7 @@ namespace eval ::danfit::extract {
     variable defaults {
         device nfet_01v8 w {} l 0.15 nf 1 id {} vds 0.9 freq 915e6
         corner tt temp 27 rg auto out {} check {} terminations {} quiet 0
+        subckt {} source-l {}
     }
 
     # Reference impedance of Gamma and eq. (2.1)
@@ -40,21 +41,28 @@ proc ::danfit::extract::settings {options} {
 
     ::danfit::kit::device $device subckt
     ::danfit::kit::checkCorner $corner
-    foreach key {w id} {
+    dict set settings part [part $subckt]
+    set required [expr {$subckt eq "" ? {w id} : {}}]
+    foreach key $required {
         if {[dict get $settings $key] eq ""} {
             error "-$key is required"
         }
     }
     foreach key {w l nf id vds freq temp} {
-        dict set settings $key [number [dict get $settings $key] -$key]
+        if {[dict get $settings $key] ne ""} {
+            dict set settings $key [number [dict get $settings $key] -$key]
+        }
     }
     dict with settings {}
-    if {$nf < 1 || $nf != int($nf)} {
-        error "-nf $nf is not a whole number of fingers"
+    if {$subckt eq ""} {
+        if {$nf < 1 || $nf != int($nf)} {
+            error "-nf $nf is not a whole number of fingers"
+        }
+        dict set settings nf [expr {int($nf)}]
     }
-    dict set settings nf [expr {int($nf)}]
     foreach key {w l id freq} {
-        if {[dict get $settings $key] <= 0} {
+        set value [dict get $settings $key]
+        if {$value ne "" && $value <= 0} {
             error "-$key must be positive"
         }
     }
@@ -64,14 +72,24 @@ proc ::danfit::extract::settings {options} {
     if {$temp < -55 || $temp > 150} {
         error "-temp $temp is outside -55 to 150 C"
     }
-    ::danfit::kit::checkSize $device $w $l [dict get $settings nf]
+    if {[dict get $settings source-l] ne ""} {
+        set inductance [number [dict get $settings source-l] -source-l]
+        if {$inductance <= 0} {
+            error "-source-l must be a positive inductance"
+        }
+        dict set settings source-l $inductance
+    }
+    if {$subckt eq ""} {
+        ::danfit::kit::checkSize $device $w $l [dict get $settings nf]
+    }
     dict set settings sign [::danfit::kit::device $device sign]
     dict set settings instance \
         m.xdut_intrinsic.[::danfit::kit::device $device inner]
     dict set settings gateResistance [gateResistance $settings]
     if {$out eq ""} {
+        set name [expr {$subckt eq "" ? $device : [dict get $settings part name]}]
         dict set settings out [file join build danfit \
-            [format "%s_%s_%gC" $device $corner $temp]]
+            [format "%s_%s_%gC" $name $corner $temp]]
     }
     if {$check ne ""} {
         dict set settings checkPoints [readCheck $check]
@@ -84,10 +102,52 @@ proc ::danfit::extract::settings {options} {
     return $settings
 }
 
+# The subcircuit of -subckt FILE NAME, whose ports must be gate, drain and
+# source in that order, as a dict of file and name; empty for a kit device
+proc ::danfit::extract::part {subckt} {
+    if {$subckt eq ""} {
+        return {}
+    }
+    if {[catch {llength $subckt} count] || $count != 2} {
+        error "-subckt takes a file and a subcircuit name"
+    }
+    lassign $subckt path name
+    if {![file isfile $path]} {
+        error "no subcircuit file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] ne ".subckt"
+                || ![string equal -nocase [lindex $fields 1] $name]} {
+            continue
+        }
+        set ports [lmap field [lrange $fields 2 end] {
+            if {[string first = $field] >= 0} break
+            set field
+        }]
+        if {[llength $ports] != 3} {
+            error "subcircuit $name in $path has [llength $ports] ports, not gate, drain and source"
+        }
+        return [dict create file [file normalize $path] name $name]
+    }
+    error "no subcircuit $name in $path"
+}
+
+# True when the bias stage is skipped: a subcircuit given no current
+proc ::danfit::extract::unbiased {settings} {
+    return [expr {[dict get $settings subckt] ne "" && [dict get $settings id] eq ""}]
+}
+
 # Gate resistance of the drawn fingers: sheet times W_f over L, a third
 # of it for a finger contacted at one end, over the finger count
 proc ::danfit::extract::gateResistance {settings} {
     dict with settings {}
+    if {$rg eq "auto" && $subckt ne ""} {
+        return 0.0
+    }
     if {$rg eq "auto"} {
         set finger [expr {$w / $nf}]
         return [expr {[::danfit::kit::polySheet] * $finger / $l / 3.0 / $nf}]
@@ -164,15 +224,54 @@ proc ::danfit::extract::coupler {settings} {
     return [format %.6g [expr {1 / (2 * acos(-1) * [dict get $settings freq] * 1e-4)}]]
 }
 
-# Drain bias, negative for a pfet
+# Drain bias, negative for a pfet, and 0 where the bias stage is skipped
 proc ::danfit::extract::drain {settings} {
+    if {[unbiased $settings]} {
+        return 0
+    }
     return [format %.6g [expr {[dict get $settings sign] * [dict get $settings vds]}]]
 }
 
 # Subcircuit and size of the device on an instance line
 proc ::danfit::extract::device {settings} {
     dict with settings {}
+    if {$subckt ne ""} {
+        return [dict get $settings part name]
+    }
     return [format "%s w=%.6g l=%.6g nf=%d" [::danfit::kit::device $device subckt] $w $l $nf]
+}
+
+# Lines of one copy of the device named X$name between a drain and a gate
+# node, with its source (and the body of a kit device) to ground directly
+# or through the ideal inductor of -source-l
+proc ::danfit::extract::instance {settings name drain gate} {
+    set source 0
+    set lines {}
+    set inductance [dict get $settings source-l]
+    if {$inductance ne ""} {
+        set source s$name
+        lappend lines "Lsrc$name $source 0 [format %.12g $inductance]"
+    }
+    if {[dict get $settings subckt] ne ""} {
+        set line "X$name $gate $drain $source [device $settings]"
+    } else {
+        set line "X$name $drain $gate $source $source [device $settings]"
+    }
+    return [linsert $lines 0 $line]
+}
+
+# What is extracted, for the title lines
+proc ::danfit::extract::subject {settings} {
+    dict with settings {}
+    if {$subckt ne ""} {
+        set text "subcircuit [dict get $settings part name] of [file tail [dict get $settings part file]]"
+    } else {
+        set text [format "%s W %g um L %g um nf %d" $device $w $l $nf]
+    }
+    if {[dict get $settings source-l] ne ""} {
+        append text [format ", source inductor %g nH" [expr {1e9 * [dict get $settings source-l]}]]
+    }
+    return $text
 }
 
 # Variants of the gate: intrinsic, and with the drawn gate resistance
@@ -194,12 +293,15 @@ proc ::danfit::extract::netlist {settings} {
     dict with settings {}
     set coupler [coupler $settings]
     set drain [drain $settings]
-    set instance [device $settings]
+    set current [expr {$id eq "" ? "no bias" : [format "I_D %g A" $id]}]
     lappend lines \
-        [format "danfit extraction: %s W %g um L %g um nf %d, I_D %g A, %s, %g C" \
-            $device $w $l $nf $id $corner $temp] \
+        [format "danfit extraction: %s, %s, %s, %g C" [subject $settings] $current $corner $temp] \
         ".lib \"[::danfit::kit::library]\" $corner" \
-        ".temp $temp" \
+        ".temp $temp"
+    if {$subckt ne ""} {
+        lappend lines ".include \"[dict get $settings part file]\""
+    }
+    lappend lines \
         "" \
         "* Gate bias, and the drain bias of the copy that the bias solve reads" \
         "Vg gbias 0 0" \
@@ -214,7 +316,7 @@ proc ::danfit::extract::netlist {settings} {
         lappend lines \
             "Lg$s gbias g$s 1" \
             "Ld$s $supply d$s 1" \
-            "Xdut$s d$s g$s 0 0 $instance"
+            {*}[instance $settings dut$s d$s g$s]
         if {$variant eq "intrinsic"} {
             lappend lines "Cin$s in$s g$s $coupler"
         } else {
@@ -235,7 +337,7 @@ proc ::danfit::extract::netlist {settings} {
         "Vdsp dspbias 0 $drain" \
         "Lgsp gbias gsp 1" \
         "Ldsp dspbias dsp 1" \
-        "Xsp dsp gsp 0 0 $instance"
+        {*}[instance $settings sp dsp gsp]
     if {$resistance > 0} {
         lappend lines "Rgsp gspx gsp [format %.12g $resistance]" "Cp1 p1 gspx $coupler"
     } else {
@@ -283,7 +385,10 @@ proc ::danfit::extract::run {options} {
     file delete -force $partial
     file mkdir $partial
 
-    say $settings "[dict get $settings device] at [dict get $settings corner], [dict get $settings temp] C: running ngspice in $partial"
+    say $settings "[subject $settings] at [dict get $settings corner], [dict get $settings temp] C: running ngspice in $partial"
+    if {[unbiased $settings]} {
+        say $settings "bias stage skipped: no -id, so the subcircuit is taken as linear and its ports sit at 0 V"
+    }
     set log [::danfit::session::run $partial [deck $settings]]
     set values [::danfit::session::values $log]
 

@@ -261,7 +261,7 @@ proc ::danfit::gains::netlist {settings} {
             "Vd$t dbias$t 0 [::danfit::extract::drain $settings]" \
             "Lg$t gbias g$t 1" \
             "Ld$t dbias$t d$t 1" \
-            "X$t d$t g$t 0 0 [::danfit::extract::device $settings]"
+            {*}[::danfit::extract::instance $settings $t d$t g$t]
         set gate g$t
         if {$resistance > 0} {
             lappend lines "Rg$t gx$t g$t [::format %.12g $resistance]"

@@ -38,9 +38,10 @@ proc ::danfit::grid::point {settings variant} {
         "alter cs$s capacitance = cs_value" \
         "alter ls$s inductance = ls_value" \
         "noise v(out$s) is$s lin 1 $freq $freq 1" \
+        "set noise_plot = \$curplot" \
         "setplot const" \
-        "let n_source = noise1.onoise_rs$s^2" \
-        "let f = 1 + (noise1.onoise_spectrum^2 - n_source) / (n_source * 290 / $kelvin)" \
+        "let n_source = \{\$noise_plot\}.onoise_rs$s^2" \
+        "let f = 1 + (\{\$noise_plot\}.onoise_spectrum^2 - n_source) / (n_source * 290 / $kelvin)" \
         "destroy all"] \n]
 }
 

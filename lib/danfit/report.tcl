@@ -58,12 +58,15 @@ proc ::danfit::report::row {result gate method} {
     if {[dict exists $parameters bspread]} {
         set bspread [dict get $parameters bspread]
     }
+    set device [dict get $settings device]
+    if {[dict get $settings subckt] ne ""} {
+        set device [dict get $settings part name]
+    }
     return [list \
-        [dict get $settings device] [dict get $settings w] [dict get $settings l] \
+        $device [dict get $settings w] [dict get $settings l] \
         [dict get $settings nf] [dict get $settings id] [dict get $settings vds] \
         [dict get $settings freq] [dict get $settings corner] [dict get $settings temp] \
-        [dict get $bias vgs] [dict get $bias id] [dict get $bias error] \
-        [dict get $bias gm] [dict get $bias gds] [dict get $bias cgg] [dict get $bias ft] \
+        {*}[lmap key {vgs id error gm gds cgg ft} {field $bias $key}] \
         $gate [dict get $variant resistance] $method \
         [dict get $parameters fop] [::danfit::fit::decibels [dict get $parameters fop]] \
         [dict get $parameters rn] [dict get $parameters gop] [dict get $parameters bop] \
@@ -71,6 +74,14 @@ proc ::danfit::report::row {result gate method} {
         [dict get $uncorrelated gn1] [dict get $uncorrelated ggamma] [dict get $uncorrelated bgamma] \
         [dict get $parameters residual_db] [dict get $parameters residual_max_db] $bspread \
         {*}$spice]
+}
+
+# A value of a dict, empty where it has none
+proc ::danfit::report::field {values key} {
+    if {[dict exists $values $key]} {
+        return [dict get $values $key]
+    }
+    return ""
 }
 
 # A list as one CSV line
@@ -221,13 +232,8 @@ proc ::danfit::report::table {result} {
     set settings [dict get $result settings]
     set bias [dict get $result bias]
     dict with settings {}
-    lappend lines [format "%s  W %g um  L %g um  nf %d  at %s, V_DS %g V, %s, %g C, %g MHz" \
-        $device $w $l $nf [::danfit::bias::current $id] $vds $corner $temp [expr {$freq / 1e6}]]
-    lappend lines [format "bias      V_GS %.4f V  I_D %s (%+.4f%%)  gm %.3f mS  gds %.3f mS  C_gg %.1f fF  f_T %.2f GHz" \
-        [expr {$sign * [dict get $bias vgs]}] [::danfit::bias::current [dict get $bias id]] \
-        [expr {100 * [dict get $bias error]}] [expr {1e3 * [dict get $bias gm]}] \
-        [expr {1e3 * [dict get $bias gds]}] [expr {1e15 * [dict get $bias cgg]}] \
-        [expr {[dict get $bias ft] / 1e9}]]
+    lappend lines [biasTitle $settings]
+    lappend lines [biasLine $settings $bias]
     lappend lines ""
     lappend lines [format "%-9s %-9s %7s %7s %8s %8s %8s %10s %7s %8s %8s %8s %9s" \
         gate fit F_op NF_op R_n G_op B_op |Gamma_op| angle G_n1 G_gamma B_gamma residual]
@@ -285,6 +291,42 @@ proc ::danfit::report::table {result} {
         }
     }
     return [join $lines \n]
+}
+
+# The first line of the table: what was extracted, where and at what bias
+proc ::danfit::report::biasTitle {settings} {
+    dict with settings {}
+    if {$subckt eq ""} {
+        set text [format "%s  W %g um  L %g um  nf %d" $device $w $l $nf]
+    } else {
+        set text "subcircuit [dict get $settings part name] of [dict get $settings part file]"
+    }
+    if {[dict get $settings source-l] ne ""} {
+        append text [format "  source inductor %g nH" [expr {1e9 * [dict get $settings source-l]}]]
+    }
+    if {[::danfit::extract::unbiased $settings]} {
+        return [format "%s  without bias, %s, %g C, %g MHz" $text $corner $temp [expr {$freq / 1e6}]]
+    }
+    return [format "%s  at %s, V_DS %g V, %s, %g C, %g MHz" \
+        $text [::danfit::bias::current $id] $vds $corner $temp [expr {$freq / 1e6}]]
+}
+
+# The bias line of the table
+proc ::danfit::report::biasLine {settings bias} {
+    if {[dict get $bias skipped]} {
+        return [format "bias      stage skipped (no -id)  C_gg from |Y11| %.1f fF" \
+            [expr {1e15 * [dict get $bias cgg]}]]
+    }
+    set sign [dict get $settings sign]
+    set text [format "bias      V_GS %.4f V  I_D %s (%+.4f%%)" \
+        [expr {$sign * [dict get $bias vgs]}] [::danfit::bias::current [dict get $bias id]] \
+        [expr {100 * [dict get $bias error]}]]
+    if {[dict get $settings subckt] ne ""} {
+        return [format "%s  C_gg from |Y11| %.1f fF" $text [expr {1e15 * [dict get $bias cgg]}]]
+    }
+    return [format "%s  gm %.3f mS  gds %.3f mS  C_gg %.1f fF  f_T %.2f GHz" $text \
+        [expr {1e3 * [dict get $bias gm]}] [expr {1e3 * [dict get $bias gds]}] \
+        [expr {1e15 * [dict get $bias cgg]}] [expr {[dict get $bias ft] / 1e9}]]
 }
 
 # A reflection as magnitude and angle columns

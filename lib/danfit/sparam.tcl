@@ -13,15 +13,15 @@ namespace eval ::danfit::sparam {
 proc ::danfit::sparam::control {settings prefix} {
     variable elements
     dict with settings {}
-    set lines [list "sp lin 1 $freq $freq 1" "setplot const"]
+    set lines [list "sp lin 1 $freq $freq 1" "set sp_plot = \$curplot" "setplot const"]
     set names {}
     set sources {}
     foreach matrix {s y z} {
         foreach element $elements {
-            lappend sources ${matrix}_$element sp1.[string toupper $matrix]_$element
+            lappend sources ${matrix}_$element "\{\$sp_plot\}.[string toupper $matrix]_$element"
         }
     }
-    lappend sources sopt sp1.SOpt
+    lappend sources sopt "\{\$sp_plot\}.SOpt"
     foreach {name source} $sources {
         lappend lines \
             "let ${prefix}_${name}_re = real($source)" \
@@ -29,11 +29,11 @@ proc ::danfit::sparam::control {settings prefix} {
         lappend names ${prefix}_${name}_re ${prefix}_${name}_im
     }
     lappend lines \
-        "let ${prefix}_spice_nfmin = real(sp1.NFmin)" \
-        "let ${prefix}_spice_rn = real(sp1.Rn)" \
-        "let ${prefix}_spice_nf = real(sp1.NF)" \
+        "let ${prefix}_spice_nfmin = real(\{\$sp_plot\}.NFmin)" \
+        "let ${prefix}_spice_rn = real(\{\$sp_plot\}.Rn)" \
+        "let ${prefix}_spice_nf = real(\{\$sp_plot\}.NF)" \
         "print [join $names] ${prefix}_spice_nfmin ${prefix}_spice_rn ${prefix}_spice_nf" \
-        "destroy sp1"
+        "destroy \$sp_plot"
     return [join $lines \n]
 }
 

@@ -173,12 +173,12 @@ proc ::danfit::circles::readRun {folder} {
     set gate [expr {"drawn" in $gates ? "drawn" : "intrinsic"}]
     set chosen {}
     foreach row $rows {
-        if {[dict get $row gate] eq $gate && [dict get $row method] eq "reference"} {
+        if {[dict get $row gate] eq $gate && [dict get $row method] in {reference transformed}} {
             set chosen $row
         }
     }
     if {$chosen eq ""} {
-        error "results.csv in $folder has no reference row of the $gate gate"
+        error "results.csv in $folder has no reference or transformed row of the $gate gate"
     }
     foreach column $numbers {
         if {![string is double -strict [dict get $chosen $column]]} {
@@ -309,16 +309,34 @@ proc ::danfit::circles::write {folder circles} {
     return $path
 }
 
+# U as text, a dash where it is not defined
+proc ::danfit::circles::merit {s} {
+    set u [::danfit::gains::merit $s]
+    if {$u eq ""} {
+        return -
+    }
+    return [format %.3g $u]
+}
+
 # The chart of a run: every circle, Gamma_op, S11* and the 50 ohm centre
 proc ::danfit::circles::chart {run circles} {
     set row [dict get $run row]
     set parameters [dict get $run parameters]
     set s [dict get $run s]
-    set title [format "%s W %g um L %g um nf %s, %s, %s %s C, %g MHz, %s gate: K %.3g, U %.3g" \
-        [dict get $row device] [dict get $row w_um] [dict get $row l_um] [dict get $row nf] \
-        [::danfit::bias::current [dict get $row id_a]] [dict get $row corner] \
-        [dict get $row temp_c] [expr {[dict get $row freq_hz] / 1e6}] [dict get $run gate] \
-        [::danfit::gains::rollett $s] [::danfit::gains::merit $s]]
+    set subject [dict get $row device]
+    if {[string is double -strict [dict get $row w_um]]} {
+        append subject [format " W %g um L %g um nf %s" [dict get $row w_um] [dict get $row l_um] \
+            [dict get $row nf]]
+    }
+    if {[string is double -strict [dict get $row id_a]]} {
+        append subject ", [::danfit::bias::current [dict get $row id_a]]"
+    }
+    if {[dict get $row method] eq "transformed"} {
+        append subject " with feedback"
+    }
+    set title [format "%s, %s %s C, %g MHz, %s gate: K %.3g, U %s" \
+        $subject [dict get $row corner] [dict get $row temp_c] [expr {[dict get $row freq_hz] / 1e6}] \
+        [dict get $run gate] [::danfit::gains::rollett $s] [merit $s]]
     set curves [lmap circle $circles {
         dict create style [dict get $circle kind] label [dict get $circle label] \
             points [dict get $circle points]

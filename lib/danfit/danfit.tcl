@@ -4,7 +4,7 @@ namespace eval ::danfit {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach stage {complex twoport kit session bias grid sparam fit gains report smith circles extract corners} {
+foreach stage {complex twoport kit session bias grid sparam fit gains report smith circles extract corners feedback} {
     source [file join $::danfit::library $stage.tcl]
 }
 unset stage

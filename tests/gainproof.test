@@ -13,21 +13,10 @@ set runs [file join $root build tests gainproof]
 # Limit of the proof, in dB
 set limit 0.3
 
-# Read one .param value of the sizes file
-proc size {name} {
-    set channel [open [file join $::root cells lna sizes.spice]]
-    set text [read $channel]
-    close $channel
-    if {![regexp "\\m$name\\s*=\\s*(\[0-9.eE+-\]+)" $text -> value]} {
-        error "no $name in cells/lna/sizes.spice"
-    }
-    return $value
-}
+source [file join $root tests sizes.tcl]
 
 # M1 at the bias of the held-out proof, between the terminations of the case file
-set m1 [list w [size m1_w] l [size m1_l] nf [size m1_nf] \
-    id [expr {100e-6 * [size m2_w] / [size mbp_w]}] vds 0.763 \
-    corner tt temp 27 terminations $cases out [file join $runs m1]]
+set m1 [dict merge [m1Bias] [list terminations $cases out [file join $runs m1]]]
 
 puts "gainproof.test: M1 [dict get $m1 w] um in [dict get $m1 nf] fingers at [danfit::bias::current [dict get $m1 id]], tt, 27 C"
 set result [danfit::extract::run $m1]

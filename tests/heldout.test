@@ -13,23 +13,9 @@ set runs [file join $root build tests heldout]
 # Limit of the proof, in dB
 set limit 0.25
 
-# Read one .param value of the sizes file
-proc size {name} {
-    set channel [open [file join $::root cells lna sizes.spice]]
-    set text [read $channel]
-    close $channel
-    if {![regexp "\\m$name\\s*=\\s*(\[0-9.eE+-\]+)" $text -> value]} {
-        error "no $name in cells/lna/sizes.spice"
-    }
-    return $value
-}
+source [file join $root tests sizes.tcl]
 
-# M1 carries the mirror's current: the bias input of 100 uA times the
-# width ratio of M2 to MBp. R_f ties its drain to its gate at DC, so V_DS
-# is its own V_GS, 0.763 V at that current at tt and 27 C.
-set m1 [list w [size m1_w] l [size m1_l] nf [size m1_nf] \
-    id [expr {100e-6 * [size m2_w] / [size mbp_w]}] vds 0.763 \
-    corner tt temp 27 check $cases out [file join $runs m1]]
+set m1 [dict merge [m1Bias] [list check $cases out [file join $runs m1]]]
 
 puts "heldout.test: M1 [dict get $m1 w] um in [dict get $m1 nf] fingers at [danfit::bias::current [dict get $m1 id]], tt, 27 C"
 set result [danfit::extract::run $m1]

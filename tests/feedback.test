@@ -336,12 +336,13 @@ test feedback-bad-garbled {a garbled results.csv fails} -body {
 set subckt [file join $root tests cases fbproof m1_shunt.spice]
 set badExtract [list \
     missing-file [list -subckt [file join $runs none.spice] m1_shunt_c] "no subcircuit file [file join $runs none.spice]" \
-    missing-name [list -subckt $subckt m1_nothing] "no subcircuit m1_nothing in $subckt" \
+    missing-name [list -subckt $subckt m1_nothing] "no subcircuit m1_nothing in $subckt or the files it includes" \
     one-value [list -subckt $subckt] "missing value for -subckt" \
     source-zero [list -w 10 -id 1m -source-l 0] "-source-l must be a positive inductance" \
     source-negative [list -w 10 -id 1m -source-l -1n] "-source-l must be a positive inductance" \
     source-garbled [list -w 10 -id 1m -source-l 1q] {-source-l "1q" is not a number} \
-    kit-nokit [list -device nokit -w 10 -id 1m] "unknown device \"nokit\": use nfet_01v8 or pfet_01v8"]
+    kit-nokit [list -device nokit -w 10 -id 1m] "unknown device \"nokit\": use nfet_01v8 or pfet_01v8" \
+    subckt-width [list -subckt $subckt m1_shunt_c -w 300] "-w applies to a kit device, not to a subcircuit"]
 foreach {name arguments message} $badExtract {
     test feedback-extract-$name "extract with bad input ($name) fails with one line and no folder" -body {
         set out [file join $runs extract_$name]
@@ -359,6 +360,27 @@ test feedback-extract-ports {a subcircuit without three ports fails} -body {
     close $channel
     danfit::extract::settings [list subckt [list $path two]]
 } -returnCodes error -result "subcircuit two in [file join $runs two.spice] has 2 ports, not gate, drain and source"
+
+# Write a file in the run folder and return its path
+proc writeCase {name text} {
+    set path [file join $::runs $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+test feedback-extract-header-forms {ports after params:, on continuation lines, or in an included file are found} -body {
+    set params [writeCase params.spice ".subckt three g d s params: t=2\nR1 g d 1k\n.ends"]
+    set joined [writeCase joined.spice ".subckt three g\n+ d s\nR1 g d 1k\n.ends"]
+    writeCase inner.spice ".subckt three g d s\nR1 g d 1k\n.ends"
+    set outer [writeCase outer.spice "* outer\n.include inner.spice"]
+    set loop [writeCase loop.spice ".include loop.spice"]
+    list [dict get [danfit::extract::part [list $params three]] name] \
+        [dict get [danfit::extract::part [list $joined three]] name] \
+        [dict get [danfit::extract::part [list $outer three]] name] \
+        [catch {danfit::extract::part [list $loop three]} message] $message
+} -result [list three three three 1 "no subcircuit three in [file join $runs loop.spice] or the files it includes"]
 
 test feedback-extract-subckt-deck {the deck includes the subcircuit and puts gate, drain and source on its ports, source through L_s} -body {
     set settings [danfit::extract::settings [list subckt [list $subckt m1_shunt_c] id 2.8m \

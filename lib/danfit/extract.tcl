@@ -42,6 +42,15 @@ proc ::danfit::extract::settings {options} {
     ::danfit::kit::device $device subckt
     ::danfit::kit::checkCorner $corner
     dict set settings part [part $subckt]
+    foreach key {w l nf} {
+        if {$subckt ne "" && [dict exists $options $key]} {
+            error "-$key applies to a kit device, not to a subcircuit"
+        }
+    }
+    if {$subckt ne ""} {
+        dict set settings l ""
+        dict set settings nf ""
+    }
     set required [expr {$subckt eq "" ? {w id} : {}}]
     foreach key $required {
         if {[dict get $settings $key] eq ""} {
@@ -115,25 +124,58 @@ proc ::danfit::extract::part {subckt} {
     if {![file isfile $path]} {
         error "no subcircuit file $path"
     }
+    set ports [ports $path $name {}]
+    if {$ports eq ""} {
+        error "no subcircuit $name in $path or the files it includes"
+    }
+    if {[llength $ports] != 3} {
+        error "subcircuit $name in $path has [llength $ports] ports, not gate, drain and source"
+    }
+    return [dict create file [file normalize $path] name $name]
+}
+
+# Ports of a subcircuit in a file or in the files that it includes, with
+# continuation lines joined; empty where it is not found
+proc ::danfit::extract::ports {path name seen} {
+    set path [file normalize $path]
+    if {$path in $seen || ![file isfile $path]} {
+        return ""
+    }
+    lappend seen $path
     set channel [open $path]
     set text [read $channel]
     close $channel
+    set lines {}
     foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 0]] ne ".subckt"
-                || ![string equal -nocase [lindex $fields 1] $name]} {
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword in {.include .inc}} {
+            set included [string trim [lindex $fields 1] {"'}]
+            if {[file pathtype $included] ne "absolute"} {
+                set included [file join [file dirname $path] $included]
+            }
+            set found [ports $included $name $seen]
+            if {$found ne ""} {
+                return $found
+            }
             continue
         }
-        set ports [lmap field [lrange $fields 2 end] {
-            if {[string first = $field] >= 0} break
+        if {$keyword ne ".subckt" || ![string equal -nocase [lindex $fields 1] $name]} {
+            continue
+        }
+        return [lmap field [lrange $fields 2 end] {
+            if {[string first = $field] >= 0 || [string tolower $field] eq "params:"} break
             set field
         }]
-        if {[llength $ports] != 3} {
-            error "subcircuit $name in $path has [llength $ports] ports, not gate, drain and source"
-        }
-        return [dict create file [file normalize $path] name $name]
     }
-    error "no subcircuit $name in $path"
+    return ""
 }
 
 # True when the bias stage is skipped: a subcircuit given no current

@@ -447,6 +447,9 @@ proc ::danfit::feedback::run {options} {
         lappend elements {*}[swept [dict get $sweep inductance]]
         say $settings [format "closest approach at %.4g nH, |S11* - Gamma_op| %.4g" \
             [expr {1e9 * [dict get $sweep inductance]}] [dict get $sweep distance]]
+        if {[dict get $sweep edge]} {
+            say $settings "the least distance lies at an end of the sweep, so the closest approach may lie outside it"
+        }
     }
     say $settings "transforming the noise parameters through the [describe $position $elements]"
     set after [through $run $position $elements]

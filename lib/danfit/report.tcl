@@ -76,6 +76,17 @@ proc ::danfit::report::row {result gate method} {
         {*}$spice]
 }
 
+# Why ngspice's .sp noise differs from the extraction: a kit device has
+# flicker noise that .sp leaves out, and .sp refers to the circuit temperature
+proc ::danfit::report::spiceNote {settings} {
+    if {[dict get $settings subckt] eq ""} {
+        return [list "ngspice's .sp noise leaves out the model's flicker noise and is referred to the circuit" \
+            "temperature, not to 290 K, so its figures lie below the .noise extraction."]
+    }
+    return [list "ngspice's .sp noise leaves out any flicker noise of the subcircuit and is referred to" \
+        "the circuit temperature, not to 290 K, so the two agree only without flicker noise at 16.85 C."]
+}
+
 # A value of a dict, empty where it has none
 proc ::danfit::report::field {values key} {
     if {[dict exists $values $key]} {
@@ -275,8 +286,7 @@ proc ::danfit::report::table {result} {
         [format "danfit .noise (%s gate): NF_op %.3f dB, NF at 50 ohm %.3f dB" \
             $gate [::danfit::fit::decibels [dict get $result $gate reference fop]] \
             [::danfit::fit::decibels $at50]] \
-        "ngspice's .sp noise leaves out the model's flicker noise and is referred to the circuit" \
-        "temperature, not to 290 K, so its figures lie below the .noise extraction."
+        {*}[spiceNote $settings]
     lappend lines "" {*}[gainTable $result]
     if {[dict exists $result $gate check]} {
         lappend lines "" [format "check at %d source impedances, %s gate, eq. (2.1) against direct .noise" \

@@ -2,7 +2,7 @@
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout extract test signoff clean
+.PHONY: all layout extract hemt test signoff clean
 
 all: layout extract signoff
 
@@ -14,11 +14,18 @@ layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna/lna.tcl < /dev/null
 
-# Extract the noise parameters and gains of M1 into build/danfit/m1, and
-# draw its circles on a Smith chart there
+# Extract the noise parameters and gains of M1 into build/danfit/m1, draw
+# its circles on a Smith chart there, and find its source inductor of
+# closest approach
 extract:
 	tclsh bin/danfit extract $(EXTRACT) -out build/danfit/m1
 	tclsh bin/danfit circles -from build/danfit/m1
+	tclsh bin/danfit feedback -from build/danfit/m1 -sweep-series-l 0 10n 41
+
+# Extract the HEMT case of Chapter 2 at three drain temperatures, sweep its
+# series L_s, and write studies/hemt/results.md
+hemt:
+	tclsh studies/hemt/study.tcl -td "1000 2000 3000" -out build/hemt
 
 test:
 	tclsh tests/all.tcl

@@ -11,7 +11,7 @@ apt-get install -y tcllib gnuplot-nox && make
 make test
 ```
 
-The first installs the Debian packages that the project uses, draws the layout (`make layout`, which writes build/gds/lna.gds), extracts the noise parameters and gains of the block's input nfet M1 and draws its Smith chart (`make extract`, described below) and signs the block off (`make signoff`). The second runs every tcltest file through tests/all.tcl.
+The first installs the Debian packages that the project uses, draws the layout (`make layout`, which writes build/gds/lna.gds), extracts the noise parameters and gains of the block's input nfet M1, draws its Smith chart and finds its source inductor of closest approach (`make extract`, described below) and signs the block off (`make signoff`). The second runs every tcltest file through tests/all.tcl.
 
 The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`. The project needs `signoff`, the sign-off tool of this workplace, which runs the kit's DRC and LVS, extracts the layout with Magic's RC extraction (`parasitics = "rc"` in signoff/lna.toml), runs the benches on the extracted netlist at every corner and over 40 mismatch samples, and holds each figure against the specification's table. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, and it is not a sign-off.
 
@@ -28,7 +28,8 @@ The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and th
 | benches/lna/ | ngspice benches ac.sp, noise.sp and dc.sp, their shared include files, and run.tcl, through which `signoff` runs them and which checks their operating point |
 | signoff/ | lna.toml, the locked lna.limits.toml and the pending list |
 | tests/ | tcltest files, the runner all.tcl, tests/cases/ for inputs written here |
-| doc/ | Design notes of the block and the design review table |
+| studies/ | The HEMT case, with its own README and results table |
+| doc/ | Design notes of the block, the feedback transform and the design review table |
 
 ## Noise parameters and gains with danfit
 
@@ -72,6 +73,8 @@ The options are listed below. Widths and lengths are in micrometres, and every v
 | -rg | auto | Gate resistance of the drawn fingers in ohms. auto takes Magic's poly sheet resistance times W_f/L, a third of it for fingers contacted at one end, over the finger count. 0 leaves it out |
 | -check | none | A file of source impedances (lines of name, R and X in ohms) at which F is run directly and predicted by eq. (2.1) |
 | -terminations | none | A file of source and load impedances (lines of name, R_1, X_1, R_2 and X_2 in ohms) at which the gain is run in a terminated `.ac` and given by (2-3) |
+| -source-l | none | An ideal inductor from the source (and body) to ground. The bias is found as without it, because the inductor is a short at DC |
+| -subckt FILE NAME | none | A subcircuit with the ports gate, drain and source in place of a kit device (see below) |
 | -out | build/danfit/DEVICE_CORNER_TEMPC | Run folder |
 
 ### How a run works
@@ -150,6 +153,30 @@ The option -points sets the number of samples on each circle (default 360), and 
 ### The gain proof
 
 tests/gainproof.test extracts M1 at the bias of the held-out proof with the terminations of tests/cases/gains/m1.txt. The source of the first pair is 1/Y_op of M1 with a load of 30 - j40 ohm (Gamma_2 = -0.5j), and three more pairs are resistive, capacitive and mixed. The last pair puts S22* on the output of the noise match and must come out unstable. The proof holds when (2-3) from `.sp` lies within 0.3 dB of the terminated `.ac` run at every stable pair. In the `tclsh tests/all.tcl` run of this section's commit, the largest difference was -5.3e-7 dB, at the pair whose source is Gamma_op, and the pair with S22* on the output came out unstable with |Gamma_in| 1.06. The test also swaps the ports of S, and the proof must then fail. It did, with two pairs left stable and the worst 40.2 dB off.
+
+### Feedback
+
+`danfit feedback -from DIR` maps the noise parameters and S-parameters of an extraction through a feedback element in the common lead (`-series-l`, `-series-c`, `-series-r`) or from output to input (`-shunt-l`, `-shunt-c`, `-shunt-r`), by the X matrix of "Noise-parameter transformation by a lossless feedback network", section 4. A resistor adds its own noise at the run's temperature. `-sweep-series-l FROM TO STEPS` finds the source inductor at which S11* and Gamma_op come closest. `make extract` runs the sweep on M1, and it printed this (a run of 2026-12-23, with lib/danfit as of this section's commit):
+
+```
+drawn gate of nfet_01v8 at tt, 27 C, 915 MHz, from build/danfit/m1
+feedback  series L 2.463 nH, Z_f = 0+14.1623j ohm
+sweep     series L from 0 to 10 nH in 41 points: closest approach at L_s 2.4634 nH, |S11* - Gamma_op| 0.04713
+
+case       F_op   NF_op      R_n     G_op     B_op |Gamma_op|   angle     G_n1  G_gamma  B_gamma   NF_50    |S11|   angle |S11*-G_op|
+                     dB      ohm       mS       mS                deg       mS       mS       mS      dB              deg
+before   1.0505   0.214    45.49   0.5427  -1.9959     0.9477   11.41  0.01339  0.01254   1.9959   2.834   0.9944  -15.97   0.09028
+after    1.0501   0.212    42.84   0.5719  -2.0365     0.9450   11.64  0.01400  0.01312   2.0365   2.713   0.9046  -13.14   0.04713
+after feedback, S11* is 0.9046 at 13.14 deg and Gamma_op 0.9450 at 11.64 deg
+```
+
+The table goes on with the S-parameters and gains after feedback, as `danfit extract` prints them, and the result folder can be drawn with `danfit circles -from`. With `-shunt-r 800`, about the block's R_f, the same run of M1 gives F_op 1.733, R_n 49.46 ohm and NF 3.553 dB at 50 ohm, against 2.834 dB without it. The derivation, the options, the two hand cases and the proof are in doc/feedback.md.
+
+tests/feedback.test holds the X matrix against the correlation-matrix method at ten networks, holds the hand cases, and runs every bad input of the command. tests/fbproof.test is the proof of the specification: M1 is extracted afresh with a source inductor of 1 nH, 5 nH and the L_s of closest approach, and with a shunt capacitor and a shunt resistor through `-subckt`, and the transformed parameters must predict F at the 12 held-out impedances within 0.25 dB of the fresh runs' direct `.noise` results. In the run of 2026-12-23 the largest error was 2.1e-6 dB, in the shunt resistor case.
+
+### A subcircuit in place of a kit device
+
+`danfit extract -subckt FILE NAME` extracts a subcircuit whose ports are, in order, gate, drain and source. With `-id` the bias stage finds the gate voltage for that current at `-vds`, as for a kit device, and takes its Newton steps from the slope of a second operating point, because a subcircuit has no device figures to read. Without `-id` the subcircuit is taken as linear, its ports sit at 0 V, and the bias stage is skipped and says so. C_gg, which scales the noise grid, is then |Y11|/omega of the `.sp` copy. `-device` gives the polarity of the bias (pfet_01v8 for negative gate and drain voltages), -w, -l and -nf are refused, and `-rg` adds a gate resistor only when it is given as a number. The kit's library is loaded either way, so the subcircuit may hold kit devices. The HEMT case of Chapter 2, Low-Noise Amplifiers, section 2.4.1 runs through this path (studies/hemt/README.md, `make hemt`).
 
 ## The block
 

@@ -2,7 +2,7 @@
 
 namespace eval ::danfit::feedback {
     namespace import ::danfit::complex::add ::danfit::complex::sub \
-        ::danfit::complex::mul ::danfit::complex::div ::danfit::complex::conj \
+        ::danfit::complex::mul ::danfit::complex::conj \
         ::danfit::complex::abs ::danfit::complex::abs2 ::danfit::complex::scale
 
     # Reference temperature of R_n and G_n1, and the reference impedance
@@ -103,8 +103,8 @@ proc ::danfit::feedback::fedBack {z blocks} {
 
 # M1 - Z M2 of section 4, which maps E_n and I_n to the open-circuit
 # noise voltages of a network of impedance matrix Z
-proc ::danfit::feedback::open {z} {
-    lassign [::danfit::twoport::check open $z] z11 z12 z21 z22
+proc ::danfit::feedback::openCircuit {z} {
+    lassign [::danfit::twoport::check openCircuit $z] z11 z12 z21 z22
     return [list {1.0 0.0} [scale $z11 -1] {0.0 0.0} [scale $z21 -1]]
 }
 
@@ -112,11 +112,11 @@ proc ::danfit::feedback::open {z} {
 proc ::danfit::feedback::xMatrix {z blocks} {
     lassign $blocks a b c d
     set zf [fedBack $z $blocks]
-    if {[catch {::danfit::twoport::inverse [open $zf]} back]} {
+    if {[catch {::danfit::twoport::inverse [openCircuit $zf]} back]} {
         fail xMatrix "Z'21 is zero, so the fed-back network has no chain-form noise sources"
     }
     set middle [::danfit::twoport::sub $a [::danfit::twoport::mul $zf $c]]
-    return [::danfit::twoport::mul [::danfit::twoport::mul $back $middle] [open $z]]
+    return [::danfit::twoport::mul [::danfit::twoport::mul $back $middle] [openCircuit $z]]
 }
 
 # R'_n, G'_n1 and Y'_gamma through X, as section 4 writes them, from the
@@ -180,7 +180,7 @@ proc ::danfit::feedback::byX {u s network kelvin} {
     set zf [fedBack $z $blocks]
     set x [xMatrix $z $blocks]
     set lossless [chainOf [throughX $u $x]]
-    set back [::danfit::twoport::inverse [open $zf]]
+    set back [::danfit::twoport::inverse [openCircuit $zf]]
     set own [carry $back [ownNoise $position $value $zf $kelvin]]
     set total [::danfit::twoport::add $lossless $own]
     return [dict create params [parameters $total] s [::danfit::twoport::z2s $zf $z0] x $x]

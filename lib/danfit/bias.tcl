@@ -62,9 +62,10 @@ proc ::danfit::bias::control {settings} {
             "  op" \
             "  let id_now = $current" \
             "  let gm_now = @$instance\[gm\]" \
+            "  set op_plot = \$curplot" \
             "  setplot const" \
-            "  let vgs = vgs + $sign * ($target - op1.id_now) / op1.gm_now" \
-            "  destroy op1"
+            "  let vgs = vgs + $sign * ($target - \{\$op_plot\}.id_now) / \{\$op_plot\}.gm_now" \
+            "  destroy \$op_plot"
     } else {
         lappend lines \
             "  alter vg dc = vgs" \
@@ -99,9 +100,10 @@ proc ::danfit::bias::control {settings} {
     }
     lappend lines "print bias_vgs bias_vds bias_id [join [lmap f $figures {string cat bias_ $f}]]"
     lappend lines \
+        "set op_plot = \$curplot" \
         "setplot const" \
-        "let cgg = op1.bias_cgg" \
-        "destroy op1"
+        "let cgg = \{\$op_plot\}.bias_cgg" \
+        "destroy \$op_plot"
     return [join $lines \n]
 }
 

@@ -15,10 +15,8 @@ namespace eval ::danfit::feedback {
         shunt-l {shunt l} shunt-c {shunt c} shunt-r {shunt r}
     }
 
-    variable defaults {
-        from {} out {} quiet 0 sweep-series-l {}
-        series-l {} series-c {} series-r {} shunt-l {} shunt-c {} shunt-r {}
-    }
+    variable defaults [dict merge {from {} out {} quiet 0 sweep-series-l {}} \
+        [dict map {option entry} $elements {list}]]
 
     # Refinement of the sweep: golden-section steps between grid points
     variable refineSteps 60
@@ -368,9 +366,8 @@ proc ::danfit::feedback::sweep {run elements range say} {
     set best 0
     for {set k 0} {$k < $steps} {incr k} {
         set inductance [expr {$low + ($high - $low) * $k / ($steps - 1.0)}]
-        set result [through $run series [concat $elements [swept $inductance]]]
-        lappend rows [list $inductance [dict get $result distance]]
-        if {[dict get $result distance] < [lindex $rows $best 1]} {
+        lappend rows [list $inductance [sweptDistance $run $elements $inductance]]
+        if {[lindex $rows $k 1] < [lindex $rows $best 1]} {
             set best $k
         }
     }

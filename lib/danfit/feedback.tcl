@@ -184,6 +184,19 @@ proc ::danfit::feedback::byX {u s network kelvin} {
     return [dict create params [parameters $total] s [::danfit::twoport::z2s $zf $z0] x $x]
 }
 
+# Admittance-form correlation matrix of a chain-form one, for a network of
+# admittance matrix y
+proc ::danfit::feedback::admittanceForm {ca y} {
+    lassign [::danfit::twoport::check admittanceForm $y] y11 y12 y21 y22
+    return [carry [list [scale $y11 -1] {1.0 0.0} [scale $y21 -1] {0.0 0.0}] $ca]
+}
+
+# Chain-form correlation matrix of an admittance-form one
+proc ::danfit::feedback::chainForm {cy y} {
+    lassign [::danfit::twoport::y2abcd $y] a11 a12 a21 a22
+    return [carry [list {0.0 0.0} $a12 {1.0 0.0} $a22] $cy]
+}
+
 # The correlation-matrix method: the impedance-form matrix is kept by a
 # series-series element and the admittance-form matrix by a shunt-shunt
 # one, and a resistive element adds 2kT Re(Z_f) or 2kT Re(Y_f)
@@ -208,14 +221,10 @@ proc ::danfit::feedback::byCorrelation {u s network kelvin} {
         }
         shunt {
             set y [::danfit::twoport::s2y $s $z0]
-            lassign $y y11 y12 y21 y22
-            set toY [list [scale $y11 -1] {1.0 0.0} [scale $y21 -1] {0.0 0.0}]
             set yNew [::danfit::twoport::add $y [pattern shunt $value]]
-            lassign [::danfit::twoport::y2abcd $yNew] a11 a12 a21 a22
-            set fromY [list {0.0 0.0} $a12 {1.0 0.0} $a22]
-            set cy [::danfit::twoport::add [carry $toY $ca] $own]
+            set cy [::danfit::twoport::add [admittanceForm $ca $y] $own]
             set sNew [::danfit::twoport::y2s $yNew $z0]
-            set total [carry $fromY $cy]
+            set total [chainForm $cy $yNew]
         }
         default {
             fail byCorrelation "unknown position \"$position\""

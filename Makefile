@@ -2,7 +2,7 @@
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout extract hemt test signoff clean
+.PHONY: all layout extract hemt size test signoff clean
 
 all: layout extract signoff
 
@@ -26,6 +26,11 @@ extract:
 # series L_s, and write studies/hemt/results.md
 hemt:
 	tclsh studies/hemt/study.tcl -td "1000 2000 3000" -out build/hemt
+
+# Search the block's sizes from the noise parameters of M1 and the M2 branch
+# at every corner, and write build/danfit/size/sizes.spice
+size:
+	tclsh bin/danfit size-lna -out build/danfit/size
 
 test:
 	tclsh tests/all.tcl

@@ -4,7 +4,7 @@ namespace eval ::danfit {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach stage {complex twoport kit session bias grid sparam fit gains report smith circles extract corners feedback block} {
+foreach stage {complex twoport kit session bias grid sparam fit gains report smith circles extract corners feedback block size} {
     source [file join $::danfit::library $stage.tcl]
 }
 unset stage

@@ -75,6 +75,17 @@ proc ::danfit::session::batch {folder deckName logName {errorName ""}} {
     return [lindex $code 2]
 }
 
+# Command line that runs a deck in batch in its folder, one thread, with the
+# kit's init, for a pool of runs; standard output and error go to files
+proc ::danfit::session::commandLine {folder deckName logName errorName} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    init $folder
+    return [list sh -c {cd "$1" && exec env OMP_NUM_THREADS=1 ngspice -b "$2" > "$3" 2> "$4"} \
+        sh $folder $deckName $logName $errorName]
+}
+
 # Run one deck in batch in its folder and return its log. Standard error goes
 # to a file of its own, because ngspice's model warnings on it would
 # otherwise split the printed lines of standard output.

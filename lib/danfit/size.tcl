@@ -690,8 +690,7 @@ proc ::danfit::size::simulatePoints {settings} {
         file mkdir $folder
         writeText [file join $folder sizes.spice] [readText [dict get $settings baseFile]]
         writeText [file join $folder run.sp] [pointDeck $settings $point $pairs]
-        ::danfit::session::init $folder
-        lappend commands [list sh -c {cd "$1" && exec env OMP_NUM_THREADS=1 ngspice -b run.sp > ngspice.log 2> ngspice.err} sh $folder]
+        lappend commands [::danfit::session::commandLine $folder run.sp ngspice.log ngspice.err]
         lappend labels [pointName $point]
     }
     say "operating points of [llength $pairs] size pairs and the passive parts at [llength $labels] points"

@@ -69,8 +69,15 @@ proc lna::draw_m1 {xleft yc} {
     set ends [list [expr {max([lindex $top 0 0], [lindex $bottom 0 0]) + 0.7}] \
                   [expr {min([lindex $top end 2], [lindex $bottom end 2]) - 0.7}]]
     # The centre feed sits 2.5 um left of the centre line, clear of the
-    # ibias riser from MCb
-    set feeds [list [expr {$xc - 18.0}] [expr {$xc - 9.0}] [expr {$xc - 2.5}] [expr {$xc + 9.0}] [expr {$xc + 18.0}]]
+    # ibias riser from MCb. A short row keeps only the feeds that land 2 um
+    # inside the ends of its gate bar.
+    set feeds {}
+    foreach offset {-18.0 -9.0 -2.5 9.0 18.0} {
+        set x [expr {$xc + $offset}]
+        if {$offset == -2.5 || ($x > [lindex $ends 0] + 2.0 && $x < [lindex $ends 1] - 2.0)} {
+            lappend feeds $x
+        }
+    }
     set links [list {*}$ends $xc]
     set stacks $links
     for {set x [expr {$xc + 6.0}]} {$x < [lindex $ends 1] - 2.0} {set x [expr {$x + 6.0}]} {

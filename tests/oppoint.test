@@ -11,7 +11,8 @@ set optionsLine {.include $ROOT/benches/lna/options.spice}
 
 # Sample 57 of the kit's mismatch library at tt, -40 C and 1.8 V, which a
 # draw of 200 samples on the schematic found outside the supplies without
-# the bench options
+# the bench options. The block carries the sizes of that draw, from
+# tests/cases/oppoint, because the sizes of size-lna land inside.
 set corner tt_mm
 set temp -40
 set seed 57
@@ -31,7 +32,7 @@ proc run_sample {name bench} {
     set lines [concat [benchdeck::header $corner $temp 1.8] [list ".option seed=$seed"]]
     benchrun::writeText $header "[join $lines \n]\n"
     set schematic [benchrun::readText [file join $benchdeck::root cells lna lna.spice]]
-    set sizes [benchrun::readText [file join $benchdeck::root cells lna sizes.spice]]
+    set sizes [benchrun::readText [file join $benchdeck::root tests cases oppoint sizes.spice]]
     benchrun::writeText $cells "$sizes\n[string map {".include sizes.spice" ""} $schematic]"
 
     set errors [file join $folder stderr.txt]

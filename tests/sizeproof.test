@@ -14,12 +14,12 @@ file mkdir $runs
 
 set f0 [format %.6g 915e6]
 
-# Extract M1 at the block's current density in fingers of a width, and
-# return its run
+# Extract M1 at the current density of the proofs' M1 in fingers of a
+# width, and return its run
 proc extractM1 {name fingers finger rg} {
     set bias [m1Bias]
     set vds [dict get $bias vds]
-    set density [expr {[dict get $bias id] / [size m1_w]}]
+    set density [expr {[dict get $bias id] / [dict get $bias w]}]
     set w [expr {$fingers * $finger}]
     set folder [file join $::runs $name]
     puts "sizeproof: extracting M1, $fingers fingers of $finger um"

@@ -1,21 +1,11 @@
-# Block sizes for the tests
+# M1 of the proofs
 
-# Read one .param value of the sizes file
-proc size {name} {
-    set channel [open [file join $::root cells lna sizes.spice]]
-    set text [read $channel]
-    close $channel
-    if {![regexp "\\m$name\\s*=\\s*(\[0-9.eE+-\]+)" $text -> value]} {
-        error "no $name in cells/lna/sizes.spice"
-    }
-    return $value
-}
-
-# M1 at its bias in the block. It carries the mirror's current, the bias
-# input of 100 uA times the width ratio of M2 to MBp. R_f ties its drain to
-# its gate at DC, so V_DS is its own V_GS, 0.763 V at that current at tt
-# and 27 C.
+# M1 as the NF repair sized it, 300 um in 120 fingers, at its bias in that
+# block: the mirror's 2.8 mA, and V_DS equal to its V_GS, 0.763 V at tt and
+# 27 C, because R_f ties its drain to its gate at DC. The proofs' fixtures
+# (the terminations of the gain proof, the subcircuits of the feedback
+# proof) are written for this device, so it stays fixed when the block's
+# sizes move.
 proc m1Bias {} {
-    return [list w [size m1_w] l [size m1_l] nf [size m1_nf] \
-        id [expr {100e-6 * [size m2_w] / [size mbp_w]}] vds 0.763 corner tt temp 27]
+    return [list w 300 l 0.15 nf 120 id 2.8e-3 vds 0.763 corner tt temp 27]
 }

@@ -6,7 +6,8 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: layout extract signoff
 
-# M1 of the block at its own bias, tt and 27 C
+# M1 as the NF repair sized it, 300 um in 120 fingers, at its bias then,
+# tt and 27 C: the run that the README shows
 EXTRACT = -device nfet_01v8 -w 300 -l 0.15 -nf 120 -id 2.8m -vds 0.763 -corner tt -temp 27
 
 # Draw the block and write build/gds/lna.gds

@@ -47,7 +47,8 @@ CI. An open row names what is still missing.
      - Both fault entries are written, and the S11 entry is listed if it
        survives.
      - the two R_f fault entries
-     - open, not built
+     - open. Both entries survive with the sizes of size-lna (gain 16.17 dB,
+       S11 -15.59 dB on the RC netlist) and are listed in signoff/pending
    * - 5
      - A fixed 0.1 mS floor of the noise grid misses G_op at M1's size and
        at 10 um, and the fit becomes singular.
@@ -225,10 +226,13 @@ cases below, by reading and by short runs on the schematic netlist.
      - Each NF candidate is checked with R_f halved at its lowest-gain
        corner, the gain is never lowered for the fault, and a surviving
        fault is listed with its figures.
-     - the R_f fault entries of the sizing step
-     - open, not built. With the repair's sizes on the schematic the least
-       gain with R_f halved is 16.98 dB, so the gain entry will survive
-       (doc/lna_design.md, "Noise budget and the NF repair")
+     - the R_f fault entries of the sizing step, and size-lna's ranking,
+       which takes the candidate of least gain within 0.01 dB of the best
+       NF margin
+     - open. With the sizes of size-lna the least gain with R_f halved is
+       16.17 dB on the RC netlist (ff_hot, 1.62 V), so the gain entry
+       survives and is listed (doc/lna_design.md, "Sizing with danfit
+       size-lna")
 
 A review of the bias change of the NF repair (both legs of the mirror
 cascoded, with the cascode gate from a follower on the diode node) found the
@@ -279,7 +283,8 @@ cases below, by short runs on the schematic netlist of the plan.
      - No change of the design. Both entries are written with the sizing
        step and listed with their figures if they survive (finding 17).
      - the two R_f fault entries
-     - open, not built
+     - open. Both entries survive with the sizes of size-lna (gain 16.17 dB,
+       S11 -15.59 dB on the RC netlist) and are listed in signoff/pending
    * - 22
      - With M1 cut to a third, NF at ss_hot and 1.62 V is 4.43 dB on the
        schematic, under the row, so the fault is caught only by what the
@@ -288,7 +293,10 @@ cases below, by short runs on the schematic netlist of the plan.
      - The fault is simulated on the RC netlist before its entry is
        written, and listed if it survives.
      - the M1 fault entry
-     - open, not built
+     - covered. With the sizes of size-lna, M1 cut to 56 fingers gives NF
+       4.24 dB on the schematic and 4.80 dB on the RC netlist (ss_hot,
+       1.62 V), so the entry is caught. Its layout needed the gate feeds
+       of the M1 row to follow the row's length
    * - 23
      - The ibias pin sits at 0.44 V at ss_cold and 1.62 V, against 0.53 V
        before the change, so the bias source has less compliance.

@@ -39,7 +39,7 @@ proc short {row values {hot {-15 20 3.5 2.9}}} {
 test size-sizes-read {the committed sizes file reads} -body {
     set sizes [danfit::size::readSizes cells/lna/sizes.spice]
     list [dict get $sizes m1_nf] [dict get $sizes rf_l] [dict get $sizes cmim_w]
-} -result {120 1.05 30}
+} -result {168 0.95 30}
 
 test size-sizes-garbled {a line that is not a .param fails} -body {
     danfit::size::readSizes [file join $cases garbled_sizes.spice]
@@ -196,7 +196,7 @@ test size-outside-grid {a density off the M1 grid fails} -body {
 test size-values {the sign-off's values read by row and point} -body {
     set values [danfit::size::readValues [file join $cases signoff_values.csv]]
     list [dict get $values nf [list ss_hot 1.62]] [dict get $values idd [list tt 1.8]]
-} -result {4.1366376755 2.8747846328}
+} -result {4.0409824436 2.877506337}
 
 test size-values-garbled {a values file of another header fails} -body {
     danfit::size::readValues [file join $cases garbled_sizes.spice]

@@ -1,8 +1,9 @@
+* Written by danfit size-lna: danfit size-lna -out build/danfit/size
 * LNA sizes
 * Widths and lengths in um, W is the total over all fingers.
 
 * Input nfet M1
-.param m1_w = 300 m1_l = 0.15 m1_nf = 120
+.param m1_w = 420 m1_l = 0.15 m1_nf = 168
 
 * Input pfet M2 and its mirror MBp, 28 to 1
 .param m2_w = 280 m2_l = 0.15 m2_nf = 112
@@ -14,7 +15,7 @@
 .param rc_w = 0.35 rc_l = 3.5
 
 * Feedback resistor R_f and bias resistor R_B, res_xhigh_po
-.param rf_w = 2.85 rf_l = 1.05
+.param rf_w = 2.85 rf_l = 0.95
 .param rb_w = 0.35 rb_l = 14
 
 * MIM unit for C_in, C_p and C_c

@@ -23,7 +23,7 @@ The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and th
 |---|---|
 | bin/danfit | The command line, a tclsh script |
 | lib/danfit/ | The Tcl package, one file for each stage of an extraction |
-| cells/lna/ | The block's netlist (lna.spice) and its sizes (sizes.spice) |
+| cells/lna/ | The block's netlist (lna.spice) and its sizes (sizes.spice, written by `danfit size-lna`) |
 | layout/lna/ | Magic Tcl that draws the block from the sizes file |
 | benches/lna/ | ngspice benches ac.sp, noise.sp and dc.sp, their shared include files, and run.tcl, through which `signoff` runs them and which checks their operating point |
 | signoff/ | lna.toml, the locked lna.limits.toml and the pending list |
@@ -33,7 +33,7 @@ The machine must also have ngspice 45, Magic, netgen and KLayout on PATH, and th
 
 ## Noise parameters and gains with danfit
 
-`danfit extract` biases one nfet_01v8 or pfet_01v8 of the kit at a drain current that you give, sweeps the source admittance seen by its gate with `.noise`, and fits the noise parameters F_op, R_n and Y_op = G_op + jB_op by the method of Chapter 2, Low-Noise Amplifiers, section 2.1. `make extract` runs it for M1 at its own bias in the block:
+`danfit extract` biases one nfet_01v8 or pfet_01v8 of the kit at a drain current that you give, sweeps the source admittance seen by its gate with `.noise`, and fits the noise parameters F_op, R_n and Y_op = G_op + jB_op by the method of Chapter 2, Low-Noise Amplifiers, section 2.1. `make extract` runs it for M1 as the NF repair sized it, 300 um in 120 fingers at 2.8 mA, and the figures of this section are of that device. The present sizes give M1 168 fingers (see "Sizing the block").
 
 ```
 bin/danfit extract -device nfet_01v8 -w 300 -l 0.15 -nf 120 -id 2.8m -vds 0.763 -corner tt -temp 27 -out build/danfit/m1
@@ -195,6 +195,58 @@ The block has more than one DC solution in ngspice, because the body of a res_xh
 signoff/lna.toml adds rows of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget, dc.mirror_ratio, (idd - I_pin) / I_pin with I_pin read through a 0 V source in the bench's sink, within 5% of the drawn 28 at every corner and supply, and idd_mc_hot, gain_mc_hot and nf_mc_hot, which repeat the specification's 40 mismatch samples of current, gain and NF at tt_hot. signoff runs the specification's mismatch rows at tt_cold only, and gain and NF are worst hot.
 
 While you design, `signoff sim signoff/lna.toml ac --schematic --corner tt` runs one bench on the schematic and prints what it measures.
+
+## Sizing the block
+
+`danfit size-lna` predicts the block's NF, S11, gain and supply current at every corner and supply from the noise parameters of its transistors, and searches the sizes that meet the specification's rows with the most NF margin at the worst corner. `make size` runs the search over its default range and writes build/danfit/size/sizes.spice, whose first line names the command. cells/lna/sizes.spice is that file.
+
+The block is taken as a two-port from rfin to rfout, built as in lib/danfit/block.tcl:
+
+| Part | Taken from | How it enters |
+|---|---|---|
+| M1 | `danfit extract` at the block's finger count, each corner and a grid of current densities, `-rg 0` | Interpolated in current density, scaled with the finger count, drawn gate resistance as a noisy series element at its gate |
+| M2 with its cascode MC2 | `danfit extract -subckt` of M2, MC2 and C_c at each corner and supply, the cascode gate at its operating point | The switched supply's impedance in its common lead, its drawn gate, R_B, the pull-down and S_fc at gp, then C_p in front |
+| M1 and the M2 branch | | In parallel: their Y matrices and admittance-form correlation matrices add |
+| R_f | ngspice `.ac` of the kit's res_xhigh_po with the body tempco of the benches | A lossy two-port in parallel, thermal noise at the corner's temperature |
+| Pull-downs of gn and rfout | ngspice `.ac` of the off devices | Shunt admittances at the two ports |
+| C_in | ngspice `.ac` of one MIM unit, times the units in the netlist | In series in front |
+| Load and source | 0.2 pF and 50 ohm at 290 K | As the ac and noise benches define gain, S11 and NF |
+
+The operating point of every candidate (M1's current density and V_GS, the M2 branch's bias, idd) comes from one ngspice deck at each corner and supply that holds a copy of the block for each pair of finger counts, each checked against the supplies as the benches' guard does. The figures are those of the schematic with the drawn gate resistance added (`-gate none` leaves it out). A candidate meets the rows with allowances for what the RC extraction adds (`-allow-nf`, `-allow-s11`, `-allow-gain`), and its current at 1.8 V times the mismatch spread of the last sign-off (`-spread`) must stay under the current row. The defaults and the runs that measured them are in doc/lna_design.md, "Sizing with danfit size-lna".
+
+| Option | Default | Meaning |
+|---|---|---|
+| -m1-fingers | 96 108 ... 180 | M1 finger counts, even, at the sizes file's finger width |
+| -m2-fingers | 112 | M2 and MC2 finger counts. MBp and MCb follow at the mirror ratio, and the layout draws MBp in 4 fingers only |
+| -rf-l | 0.85 to 1.30 um | R_f lengths at the sizes file's width |
+| -corners, -vdd | all 9, 1.62 1.8 1.98 | The points |
+| -check FILE | | Predict the rows of a sizes file, without a search |
+| -signoff FILE | | A values.csv of `signoff`, printed beside the predictions with the difference |
+| -write FILE | | Also write the chosen sizes there |
+| -jobs N | cores | Parallel ngspice runs |
+
+A range that no candidate meets ends with a one-line error that names the best candidate and the row that binds it, and no sizes file is written. A run on eight cores took 91 s (`make size`, 80 candidates at 27 points, 27 decks and 72 extractions). Its output ends with these lines:
+
+```
+Chosen of 40 candidates that meet every row: M1 168 fingers, M2 and MC2 112, R_f l 0.95 um
+
+Next best:
+  M1 156 fingers, M2 and MC2 112, R_f l 1 um, NF margin 0.425 dB
+  M1 144 fingers, M2 and MC2 112, R_f l 1.05 um, NF margin 0.419 dB
+
+corner      vdd      S11     gain       NF      idd
+              V       dB       dB       dB       mA
+ss_hot     1.62   -22.27    21.16     3.63    2.865
+ff_cold    1.98   -14.45    22.69     1.97    2.914
+ff_hot     1.62   -16.75    20.41     3.57    2.889
+
+s11   max  -10: predicted -14.449 at ff_cold_vdd_1.98, margin 0.149 with the allowances
+gain  min  15: predicted 20.407 at ff_hot_vdd_1.62, margin 4.107 with the allowances
+nf    max  4.5: predicted 3.628 at ss_hot_vdd_1.62, margin 0.422 with the allowances
+idd   max  3.5: predicted 2.939 at ff_hot_vdd_1.8, margin 0.357 with the allowances
+```
+
+The candidates within 0.01 dB of the best NF margin are ranked by the least gain, so that a halved R_f stays as near the gain row as the design allows. build/danfit/size holds predictions.csv (every candidate at every point), the decks of the operating points and the extractions.
 
 ## Tests and the pending list
 

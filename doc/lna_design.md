@@ -2,7 +2,7 @@
 
 The block is a current-reuse inverter with split gates and resistive shunt feedback. M1 (nfet) and M2 (pfet) share one bias current and both amplify. The nfet gate gn self-biases through the feedback resistor R_f, so M1 sits diode-connected at DC and rfout equals gn. The pfet gate gp is AC-coupled from gn through C_p and biased from the mirror diode MBp through R_B. M2 and MBp each drive a cascode (MC2 and MCb) whose gates sit on vcas, so both carry the same V_SD and M2's current follows the 100 uA drawn out of the ibias pin at 28 times. A pfet header MH switches the inverter's supply vddv, and C_dd keeps vddv quiet at 915 MHz.
 
-The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, which the layout script reads too.
+The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, which `danfit size-lna` wrote and the layout script reads. The sections up to "Sizing with danfit size-lna" describe how the block reached the sizes before that search (M1 300 um in 120 fingers, R_f l 1.05 um), and their figures are of those sizes.
 
 ## Ports
 
@@ -20,7 +20,7 @@ The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, whic
 
 | Element | Device | Size |
 |---|---|---|
-| M1 | nfet_01v8 | 300 um in 120 fingers of 2.5 um, L 0.15 um |
+| M1 | nfet_01v8 | 420 um in 168 fingers of 2.5 um, L 0.15 um |
 | M2 | pfet_01v8 | 280 um in 112 fingers of 2.5 um, L 0.15 um |
 | MBp | pfet_01v8 | 10 um in 4 fingers of 2.5 um, L 0.15 um (1:28 to M2) |
 | MC2, MCb | pfet_01v8 | cascodes of M2 and MBp, 280 um in 112 fingers and 10 um in 4, L 0.25 um |
@@ -29,7 +29,7 @@ The netlist is cells/lna/lna.spice. All sizes are in cells/lna/sizes.spice, whic
 | C_c | cap_mim_m3_2 | one unit of 30 x 30 um between metal4 and metal5 on vcas, 1.8 pF |
 | C_in | cap_mim_m3_1 | seven units of 30 x 30 um, 12.6 pF |
 | C_p | cap_mim_m3_1 | two units of 30 x 30 um, 3.6 pF |
-| R_f | res_xhigh_po | w 2.85 um, l 1.05 um, 799 ohm at 25 C, 918 ohm at -40 C and 694 ohm at 85 C with the body tempco |
+| R_f | res_xhigh_po | w 2.85 um, l 0.95 um, 727 ohm at 25 C, 834 ohm at -40 C and 632 ohm at 85 C with the body tempco |
 | R_B | res_xhigh_po | w 0.35 um, l 14 um, about 100 kohm |
 | MH | pfet_01v8 | 1000 um in 40 fingers of 25 um, L 0.25 um |
 | C_dd | nfet_01v8 as MOS capacitor | 600 um in 30 fingers of 20 um, L 4 um, about 20 pF |
@@ -166,6 +166,8 @@ R_f at l = 0.62 um meets S11 at every corner with 0.23 dB to spare and costs 0.1
 
 ## Results
 
+This section holds the figures of the NF repair's sizes. Those of the present sizes are in "Sizing with danfit size-lna".
+
 The worst values below are from `signoff run signoff/lna.toml` on the drawn NF repair (RC extraction, build/signoff/lna/spec/table.md), the run of the commit that added this table. Beside them are those of the same command, run on this machine, on the block at 9b5d50c, before the repair, with M1 at 240 um, R_f at l = 0.62 um, the uncorrected mirror and an RC netlist of 25,032 resistors. Every binding row is met after RC extraction. The wake row has no bench yet.
 
 | Row | Limit | Worst | Where | At 9b5d50c |
@@ -276,6 +278,79 @@ The runs with R_c at 100 kohm and at 25 kohm differ by at most 0.01 dB, and the 
 The schematic NF was 0.43 dB below the RC netlist's at ss_hot and 1.62 V before the repair, so R_f at l = 1.05 um and M1 at 300 um leave the most margin that S11 allows after extraction, where S11 at ff_cold lost about 2.4 dB. A longer R_f (1.20 um) would gain 0.08 dB of NF and leave about 1.3 dB of S11 after extraction. A ratio of 30 would gain 0.09 dB for 0.2 mA more, and was left for the margin of the current row.
 
 The specification's R_f-halved fault fails the gain row only with R_f at l = 0.70 um or shorter, where the least gain stays under about 19.2 dB (14.21 dB with R_f halved at l = 0.70 um). Those candidates leave NF at 4.01 dB or more at ss_hot and 1.62 V on the schematic, about 4.45 dB after extraction, so they do not meet the rows equally. With the taken sizes the least gain with R_f halved is 16.98 dB, and the fault survives. The gain is not lowered for the fault, and design review finding 17 records the figures.
+
+## Sizing with danfit size-lna
+
+`danfit size-lna` (see the README's "Sizing the block") predicts the block's rows from the noise parameters of M1 and of the M2 branch (M2, its cascode MC2 and C_c) at their bias, combined as two-ports with R_f, the pull-downs, C_p, C_in and the switched supply. The present sizes are its output (`make size`).
+
+### Against the benches on the schematic
+
+tests/sizeproof.test runs `size-lna -check` on the committed sizes with `-gate none`, as the schematic has no gate resistance, and the ac and noise benches on the schematic netlist with the body tempco that run.tcl gives them. The test holds NF within 0.3 dB, gain within 0.5 dB and S11 within 1.5 dB at tt and 1.8 V and at ss_hot and 1.62 V, where NF is worst.
+
+| Point | Row | Predicted | Bench | Bench less predicted |
+|---|---|---|---|---|
+| tt, 1.8 V | NF (dB) | 2.736 | 2.739 | +0.004 |
+| tt, 1.8 V | gain (dB) | 21.939 | 21.916 | -0.023 |
+| tt, 1.8 V | S11 (dB) | -17.403 | -17.461 | -0.059 |
+| ss_hot, 1.62 V | NF (dB) | 3.575 | 3.580 | +0.004 |
+| ss_hot, 1.62 V | gain (dB) | 21.178 | 21.148 | -0.030 |
+| ss_hot, 1.62 V | S11 (dB) | -21.705 | -21.837 | -0.132 |
+
+The figures are those of `tclsh tests/sizeproof.test` on the present sizes (2026-12-24).
+
+Before the search, the same comparison on the earlier sizes at eight points (tt, ss_hot, ff_cold and ff_hot at 1.62 and 1.8 V, against `signoff sim signoff/lna.toml ac noise dc --schematic --at vdd=1.62,1.8,1.98 --samples 0` at 378b070) differed by at most 0.03 dB of NF, 0.04 dB of gain and 0.66 dB of S11, the last at ss_hot, where S11 lies near -24 dB. A first form of the model without the pull-downs, S_fc and C_c missed S11 by up to 1.65 dB there and gain by 0.12 dB everywhere, so those parts were added.
+
+### Against the RC netlist and the allowances
+
+The RC netlist adds what the schematic lacks: the extracted gate resistance, which Magic gives at three times the drawn value (see "Gate resistance"), wire resistors and about 250 fF on rfin. `size-lna -check` of the earlier sizes with the drawn gate, against the sign-off of the CI run on a clean clone of 378b070, gave these differences (RC less predicted) over the 27 points: NF +0.28 to +0.42 dB, gain -0.77 to -1.28 dB, and S11 +4.0 to +13.7 dB, +4.21 dB at ff_cold and 1.62 V, where S11 is worst on both. The search holds each row with these as allowances: NF 0.45 dB, S11 4.3 dB and gain 1.3 dB. S11 is not shifted by a constant, because the rfin capacitance pulls every corner towards the same mismatch, so the allowance is taken where S11 is worst. The current row is held at 1.8 V with the largest ratio of a mismatch sample to its corner's nominal in that run, 3.036 over 2.839 mA at tt_cold (1.0694).
+
+### The search
+
+The current is the 100 uA bias input times the mirror ratio of 28, which the mirror row holds, so the search does not change it. M2's finger count moves MBp's with it, and the layout's mirror centre is drawn for MBp of 4 fingers only, so M2 stays at 112 fingers. The search covered M1 from 96 to 180 fingers in steps of 12 and R_f's length from 0.85 to 1.30 um in steps of 0.05 um, 80 candidates at the 27 points. `make size` took 91 s on eight cores, and 40 candidates met every row with the allowances.
+
+| Candidate | Worst S11 (dB) | Least gain (dB) | Worst NF (dB) | NF margin with allowance (dB) |
+|---|---|---|---|---|
+| M1 168 fingers, R_f l 0.95 um (taken) | -14.45 | 20.41 | 3.628 | 0.422 |
+| M1 156 fingers, R_f l 1.00 um | -14.62 | 20.72 | 3.625 | 0.425 |
+| M1 144 fingers, R_f l 1.05 um | -14.66 | 21.03 | 3.631 | 0.419 |
+| M1 120 fingers, R_f l 1.05 um (before) | -15.69 | 21.20 | 3.734 | 0.316 |
+
+The figures are predictions with the drawn gate. The first three lie within 0.01 dB of NF, and the search takes the one of least gain between such candidates, so that a halved R_f stays as near the gain row as the design allows (design review finding 17). M1 of 156 fingers with R_f l 1.00 um and M1 of 168 with 0.95 um both met every row on the RC netlist (`signoff sim signoff/lna.toml ac noise dc --at vdd=1.62,1.8,1.98 --samples 0` on copies of the project): S11 -11.38 and -11.59 dB, gain 19.70 and 19.38 dB, NF 4.035 and 4.041 dB at ss_hot and 1.62 V. Both layouts are clean in DRC and LVS, with areas of 16,815 and 17,590 um2.
+
+A search with M2 of 140 and 168 fingers (MBp of 5 and 6) predicted NF 3.37 dB at ss_hot and 1.62 V for M1 of 156 fingers, M2 of 168 and R_f l 1.05 um, 0.26 dB below the best with M2 of 112, because M2 then runs at a lower current density. Its layout failed DRC (metal1 spacing at the mirror centre) and LVS (dp and db split from their devices), and an odd MBp cannot be centred, so those sizes are not drawable today. That gain is left for a layout whose mirror centre follows MBp's finger count.
+
+The M1 extraction is taken at the base sizes' finger count and scaled. tests/sizeproof.test extracts M1 at 120 and at 96 fingers of 2.5 um at the same current density. At 9.3 uA/um, the current density of M1 as the NF repair sized it, the scaled parameters agree within 0.26% in F_op, 0.36% in R_n and 0.03% in Y, but Y_op is 1.43% off, mostly in G_op, which is about a tenth of B_op. The test is listed in signoff/pending. The same test shows that scaling across finger widths fails: 60 fingers of 5 um with their drawn gate lie 51% from 40 fingers of 2.5 um scaled to 300 um, so the finger width is an axis of the extractions and is fixed at the sizes file's.
+
+### Results of the present sizes
+
+`signoff run signoff/lna.toml` on these sizes (run on this machine on 2026-12-24, before they were committed, 471 s on eight cores) met every row that has a bench, and its values are in tests/cases/size/signoff_values.csv. Beside them are the worst values of the sign-off of the earlier sizes in the CI run on a clean clone of 378b070.
+
+| Row | Limit | Present sizes | Where | Earlier sizes |
+|---|---|---|---|---|
+| s11 | at most -10 dB | -11.59 dB | ff_cold, 1.62 V | -11.48 dB |
+| gain | at least 15 dB | 19.38 dB | ff_hot, 1.62 V | 20.34 dB |
+| nf | at most 4.5 dB | 4.04 dB | ss_hot, 1.62 V | 4.14 dB |
+| idd | at most 3.5 mA | 2.94 mA | ff_hot | 2.93 mA |
+| idd_mc | at most 3.5 mA | 3.02 mA | tt_cold, sample 31 | 3.04 mA |
+| nf_mc_hot | at most 4.5 dB | 4.02 dB | tt_hot, sample 18 | 4.11 dB |
+| gain_mc_hot | at least 15 dB | 19.64 dB | tt_hot, sample 22 | 20.60 dB |
+| wire_share | at most 0.05 | 0.0360 | tt | 0.0405 |
+| mirror | 26.6 to 29.4 | 27.58 to 28.58 | ss_cold, 1.62 V to ff_hot, 1.98 V | 27.55 to 28.55 |
+| area (stretch) | at most 15000 um2 | 17590 um2, missed | | 15396 um2 |
+
+`size-lna -check` of the present sizes with the drawn gate, against those values, differs by +0.26 to +0.40 dB of NF and -0.98 to -1.48 dB of gain over the 27 points (RC less predicted), and by +2.97 dB of S11 at ff_cold and 1.62 V, where S11 is worst on both (-14.56 dB predicted, -11.59 dB on the RC netlist). Each lies within the allowances of the search but the gain at ss_cold and 1.62 V, 0.18 dB past its allowance of 1.3 dB, where the gain has 6.5 dB of margin. The search's predicted NF of 3.63 dB at ss_hot and 1.62 V became 4.04 dB on the RC netlist, against 4.14 dB for the earlier sizes, so the search gained 0.10 dB of NF margin at the cost of 0.96 dB of gain and 2,194 um2 of area.
+
+### Faults
+
+Each fault of the specification was predicted with `size-lna -check` on the patched sizes (drawn gate) and simulated at the 27 points with `signoff sim` on the schematic and on the RC netlist of the redrawn layout, before its entry was written.
+
+| Fault | Row | Predicted | Schematic | RC netlist | Entry |
+|---|---|---|---|---|---|
+| R_f halved (w 5.73 um) | gain | 16.29 dB, ff_hot 1.62 V | 16.28 dB | 16.17 dB, ff_hot 1.62 V | survives, listed |
+| R_f halved (w 5.73 um) | S11 | -12.62 dB, ss_cold 1.98 V | -12.59 dB | -15.59 dB, ff_cold 1.98 V | survives, listed |
+| M1 a third (56 fingers) | NF | 4.354 dB, ss_hot 1.62 V | 4.237 dB | 4.795 dB, ss_hot 1.62 V, 9 points over | caught |
+
+Halving R_f costs 3.2 dB of gain at ff_hot and 1.62 V on the RC netlist, and the block keeps 4.4 dB of margin there, so the gain entry survives. S11 improves with R_f halved, because the input resistance R_f/(1 + A_v) falls towards 50 ohm, so the S11 entry survives too. M1 of 56 fingers could not be drawn before this change: its gate feeds at fixed offsets of 9 and 18 um landed beyond the short row's ends and shorted gn to vss. The layout now keeps only the feeds that land on the gate bar, which leaves the drawing of the present sizes unchanged.
 
 ## Feedback resistor
 

@@ -258,6 +258,23 @@ proc ::danfit::corners::finish {i channel} {
     incr running -1
 }
 
+# Name every failed run of a pool, each as "WHAT LABEL failed: reason",
+# the last one through the error
+proc ::danfit::corners::failed {what labels outcomes} {
+    set failures {}
+    foreach label $labels outcome $outcomes {
+        if {[dict get $outcome status] ne "ok"} {
+            lappend failures "$what $label failed: [dict get $outcome reason]"
+        }
+    }
+    if {[llength $failures]} {
+        foreach line [lrange $failures 0 end-1] {
+            puts stderr "danfit: $line"
+        }
+        error [lindex $failures end]
+    }
+}
+
 # The reported row of a run's results.csv, as a dict by column
 proc ::danfit::corners::reportedRow {folder} {
     set path [file join $folder $::danfit::report::resultsName]
@@ -335,18 +352,7 @@ proc ::danfit::corners::run {options} {
         [lmap run $runs {dict get $run label}] [dict get $plan jobs]]
 
     # Name every failed run, the last one through the error
-    set failures {}
-    foreach run $runs outcome [dict get $result outcomes] {
-        if {[dict get $outcome status] ne "ok"} {
-            lappend failures "corner [dict get $run label] failed: [dict get $outcome reason]"
-        }
-    }
-    if {[llength $failures]} {
-        foreach line [lrange $failures 0 end-1] {
-            puts stderr "danfit: $line"
-        }
-        error [lindex $failures end]
-    }
+    failed corner [lmap run $runs {dict get $run label}] [dict get $result outcomes]
 
     set rows [lmap run $runs {reportedRow [dict get $run folder]}]
     set path [writeSummary $out $runs $rows]

@@ -56,14 +56,22 @@ proc ::danfit::size::path {name} {
 }
 
 proc ::danfit::size::readText {name} {
-    set name [path $name]
-    if {![file isfile $name]} {
-        error "no file $name"
+    benchProcs
+    return [::benchrun::readText [path $name]]
+}
+
+# Lines of a file that are neither blank nor comments, each with its number
+proc ::danfit::size::contentLines {name comment} {
+    set result {}
+    set number 0
+    foreach line [split [readText $name] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne $comment} {
+            lappend result $number $line
+        }
     }
-    set channel [open $name]
-    set text [read $channel]
-    close $channel
-    return $text
+    return $result
 }
 
 proc ::danfit::size::writeText {name text} {
@@ -78,13 +86,7 @@ proc ::danfit::size::writeText {name text} {
 # Every line is a comment, blank, or .param with name = value pairs.
 proc ::danfit::size::readSizes {name} {
     set values [dict create]
-    set number 0
-    foreach line [split [readText $name] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
+    foreach {number line} [contentLines $name *] {
         set pairs [regsub -all {\s*=\s*} [string range $line 6 end] =]
         if {![string match -nocase ".param *" $line] || ![llength $pairs]} {
             error "garbled line $number of $name: \"$line\""
@@ -131,13 +133,7 @@ proc ::danfit::size::tomlBlocks {name kind} {
     set blocks {}
     set current {}
     set inside 0
-    set number 0
-    foreach line [split [readText $name] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [contentLines $name #] {
         if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> header]} {
             if {$inside} {
                 lappend blocks $current
@@ -660,22 +656,11 @@ proc ::danfit::size::pairs {settings} {
     return $pairs
 }
 
-# Run command lines through the pool of corners, failing on the first run
-# that failed with every failure named
+# Run command lines through the pool of corners, failing with every run
+# that failed named
 proc ::danfit::size::pooled {commands labels jobs what} {
     set result [::danfit::corners::pool $commands $labels $jobs]
-    set failures {}
-    foreach label $labels outcome [dict get $result outcomes] {
-        if {[dict get $outcome status] ne "ok"} {
-            lappend failures "$what $label failed: [dict get $outcome reason]"
-        }
-    }
-    if {[llength $failures]} {
-        foreach line [lrange $failures 0 end-1] {
-            say $line
-        }
-        error [lindex $failures end]
-    }
+    ::danfit::corners::failed $what $labels [dict get $result outcomes]
 }
 
 # Simulate the operating points and passive parts at every point

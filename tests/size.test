@@ -211,4 +211,16 @@ test size-written-garbled {a wrdata file with a cut line fails} -body {
     danfit::size::readWritten $path
 } -returnCodes error -match glob -result {garbled line in *band.txt*}
 
+# Run the command line, returning its exit status and standard error
+proc command {args} {
+    set program [file join $::root bin danfit]
+    set failed [catch {exec [info nameofexecutable] $program size-lna {*}$args} output]
+    return [list $failed [lindex [split [string trim $output] \n] end]]
+}
+
+test size-command-errors {the command line gives one line for each bad input} -body {
+    list [command -m1-fingers ""] [command -corners nokit_hot] \
+        [command -check [file join $cases garbled_sizes.spice]] [command -rf-l 1.0 -check cells/lna/sizes.spice]
+} -match glob -result {{1 {danfit: -m1-fingers "" gives no value}} {1 {danfit: unknown corner "nokit_hot": *}} {1 {danfit: garbled line 3 of *}} {1 {danfit: -rf-l is a search range, which -check does not take}}}
+
 cleanupTests

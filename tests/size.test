@@ -117,6 +117,18 @@ test size-garbled-check {a garbled sizes file to check fails} -body {
     danfit::size::settings [list check [file join $cases garbled_sizes.spice]]
 } -returnCodes error -match glob -result {garbled line 3 of *}
 
+test size-search-supply {a search without 1.8 V fails, because the current row is held there} -body {
+    danfit::size::settings {vdd {1.62 1.98}}
+} -returnCodes error -result {-vdd must hold 1.8 V, where the search holds the current row}
+
+test size-idd-unpredicted {a check without 1.8 V leaves the current row out and says so} -body {
+    set settings [rowSettings]
+    set candidate [candidate 120 {-15 20 3.0 2.9} {-15 20 3.5 2.9}]
+    dict unset candidate figures $::tt
+    list [dict exists [danfit::size::shortfalls $settings $candidate] idd] \
+        [lindex [danfit::size::rowLines $settings $candidate] 0]
+} -result {0 {idd   not predicted: no point at 1.8 V}}
+
 test size-nf-limit {NF just past the row with its allowance misses, just inside meets} -body {
     list [expr {[short nf {-15 20 4.051 2.9}] > 0}] [expr {[short nf {-15 20 4.049 2.9}] < 0}]
 } -result {1 1}

@@ -202,7 +202,7 @@ proc ::danfit::size::readRows {name} {
     return $found
 }
 
-# A list of whole numbers of at least 1, or of positive numbers
+# A list of finger counts, whole numbers of at least 1
 proc ::danfit::size::counts {option text} {
     if {![string is list $text] || ![llength $text]} {
         error "-$option \"$text\" gives no value"
@@ -215,6 +215,7 @@ proc ::danfit::size::counts {option text} {
     return [lsort -integer -unique $text]
 }
 
+# A list of R_f lengths in um, each longer than the heads
 proc ::danfit::size::lengths {option text} {
     if {![string is list $text] || ![llength $text]} {
         error "-$option \"$text\" gives no value"
@@ -290,6 +291,10 @@ proc ::danfit::size::settings {options} {
     }
 
     # The search range, or the one point of a checked file
+    variable iddSupply
+    if {$check eq "" && [format %g $iddSupply] ni [dict get $settings vdd]} {
+        error "-vdd must hold $iddSupply V, where the search holds the current row"
+    }
     if {$check ne ""} {
         foreach key {m1-fingers m2-fingers rf-l} {
             if {[dict exists $options $key]} {
@@ -1073,7 +1078,8 @@ proc ::danfit::size::evaluate {settings parts simulated} {
 }
 
 # Shortfall of each row of a candidate, in the row's unit, with the point
-# where it is largest; below zero is a margin. The layout allowances and
+# where it is largest; below zero is a margin. The current row is left out
+# of a run without its supply. The layout allowances and
 # the current's mismatch spread are counted against the rows.
 proc ::danfit::size::shortfalls {settings candidate} {
     variable iddSupply
@@ -1096,10 +1102,9 @@ proc ::danfit::size::shortfalls {settings candidate} {
                 set worst [list $short $point [dict get $figures $row]]
             }
         }
-        if {$worst eq ""} {
-            error "no point at $iddSupply V for the $row row"
+        if {$worst ne ""} {
+            dict set result $row $worst
         }
-        dict set result $row $worst
     }
     return $result
 }
@@ -1214,8 +1219,13 @@ proc ::danfit::size::pointTable {settings candidate} {
 # Lines of a candidate's rows: worst figure, where, and the margin with
 # the layout allowances
 proc ::danfit::size::rowLines {settings candidate} {
+    variable iddSupply
     set lines {}
-    dict for {row entry} [shortfalls $settings $candidate] {
+    set short [shortfalls $settings $candidate]
+    if {![dict exists $short idd]} {
+        lappend lines "idd   not predicted: no point at $iddSupply V"
+    }
+    dict for {row entry} $short {
         lassign $entry short point value
         lassign [dict get $settings rows $row] bound limit
         lappend lines [format "%-5s %-4s %s: predicted %.3f at %s, margin %.3f with the allowances%s" \

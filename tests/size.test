@@ -105,6 +105,14 @@ test size-odd-fingers {an odd finger count of M1, one that leaves MBp odd, or a 
     set messages
 } -result {{M1 of 121 fingers: the layout draws M1, M2, MBp, MC2 and MCb in even finger counts} {MBp of 5 fingers: the layout draws M1, M2, MBp, MC2 and MCb in even finger counts} {M2 of 168 fingers needs MBp of 6 fingers, and the layout draws MBp in 4 only}}
 
+test size-copy-sink {each copy carries the benches' sink with its names numbered} -body {
+    set lines [danfit::size::copyLines ".subckt lna vdd vss rfin rfout en fc ibias\n.ends lna" 3 {m1_nf 1}]
+    set count [llength [danfit::size::contentLines benches/lna/sink.spice *]]
+    list [expr {"Vpin_3 ibias_3 nsink_3 0" in $lines}] \
+        [expr {"XMNm_3 nsink_3 nref_3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2" in $lines}] \
+        [llength [lsearch -all -regexp $lines {^[VIX]\w*_3 }]] [expr {$count / 2 + 2}]
+} -result {1 1 7 7}
+
 test size-short-rf {an R_f length with no body fails} -body {
     danfit::size::settings {rf-l {0.05 1.0}}
 } -returnCodes error -result {-rf-l 0.05 leaves R_f no body}

@@ -364,9 +364,7 @@ proc ::danfit::size::drawable {device counts} {
 # Fail on a mirror centre that the layout does not draw
 proc ::danfit::size::drawnMirror {n2 count} {
     variable drawnMirror
-    if {$count % 2} {
-        error "MBp of $count fingers: the layout draws M1, M2, MBp, MC2 and MCb in even finger counts"
-    }
+    drawable MBp [list $count]
     if {$count ni $drawnMirror} {
         error "M2 of $n2 fingers needs MBp of $count fingers, and the layout draws MBp in [join $drawnMirror { or }] only"
     }
@@ -399,18 +397,30 @@ proc ::danfit::size::blockText {netlist} {
     return [string range $text $start $end-1]
 }
 
-# One copy of the block with its own sizes, supply and bias sink
+# One copy of the block with its own sizes, supply and the benches' bias
+# sink, whose element and node names take the copy's number up to the
+# first word that is neither a name nor ground
 proc ::danfit::size::copyLines {block k sizes} {
+    variable root
     set params [join [lmap {key value} $sizes {string cat $key = $value}]]
     set text [string map [list ".subckt lna " ".subckt lna_$k " ".ends lna" ".ends lna_$k"] $block]
     set text [regsub -line {^(\.subckt lna_\S+ .*)$} $text "\\1\n.param $params"]
+    set sink {}
+    foreach {number line} [contentLines [file join $root benches lna sink.spice] *] {
+        set named {}
+        set done 0
+        foreach word [regexp -all -inline {\S+} $line] {
+            if {!$done && [regexp {^[A-Za-z]\w*$} $word] && ![string match sky130_* $word]} {
+                set word ${word}_$k
+            } elseif {$word ne "0"} {
+                set done 1
+            }
+            lappend named $word
+        }
+        lappend sink [join $named]
+    }
     return [list "" "* Copy $k" $text \
-        "Vdd_$k vdd_$k 0 {vdd}" \
-        "Vref_$k vref_$k 0 {vdd}" \
-        "Iref_$k vref_$k nref_$k 100u" \
-        "XMNr_$k nref_$k nref_$k 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2" \
-        "Vpin_$k ibias_$k nsink_$k 0" \
-        "XMNm_$k nsink_$k nref_$k 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2" \
+        "Vdd_$k vdd_$k 0 {vdd}" {*}$sink \
         "Rs_$k rfin_$k 0 50" \
         "Cload_$k rfout_$k 0 0.2p" \
         "Xdut_$k vdd_$k 0 rfin_$k rfout_$k vdd_$k 0 ibias_$k lna_$k"]

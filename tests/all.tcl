@@ -12,7 +12,13 @@ namespace eval ::danfit::runner {
     # Listings of the pending file, test name to reason
     variable listed [dict create]
     variable pendingName signoff/pending
-    variable usage "usage: tclsh tests/all.tcl ?-dir DIR? ?-pending FILE? ?-match PATTERN?"
+    variable usage "usage: tclsh tests/all.tcl ?-dir DIR? ?-pending FILE? ?-match PATTERN? ?-jobs N?"
+
+    # Files waiting, files running (channel to name, start and output), and
+    # the number of files left to finish
+    variable queue [list]
+    variable running [dict create]
+    variable left 0
 
     # Totals over all files
     variable passed 0
@@ -38,16 +44,29 @@ proc ::danfit::runner::options {arguments} {
     set settings [dict create \
         -dir $here \
         -pending [file join $root signoff pending] \
-        -match *]
+        -match * \
+        -jobs ""]
     if {[llength $arguments] % 2} {
         fatal "missing value for [lindex $arguments end] ($usage)"
     }
     foreach {option value} $arguments {
-        if {$option ni {-dir -pending -match}} {
+        if {$option ni {-dir -pending -match -jobs}} {
             fatal "unknown option \"$option\" ($usage)"
         }
         dict set settings $option $value
     }
+
+    # Run as many files at once as there are cores for this process
+    set jobs [dict get $settings -jobs]
+    if {$jobs eq ""} {
+        if {[catch {exec nproc} jobs]} {
+            fatal "cannot count the cores with nproc: [lindex [split $jobs \n] 0]"
+        }
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fatal "-jobs takes a whole number of at least 1, not \"$jobs\""
+    }
+    dict set settings -jobs $jobs
 
     if {[dict exists $arguments -pending]} {
         set pendingName [dict get $arguments -pending]
@@ -177,11 +196,11 @@ proc ::danfit::runner::finish {channel} {
 }
 
 # Read the output of one test file and note each named result
-proc ::danfit::runner::readResults {channel} {
+proc ::danfit::runner::readResults {lines} {
     set file [dict create passed 0 failed 0 misses 0 named 0 skipped 0 summary {}]
     set block {}
 
-    while {[gets $channel line] >= 0} {
+    foreach line $lines {
         # Close a failure block once its own name comes back
         if {[llength $block] && [regexp {^==== (.*) FAILED$} $line -> name]
                 && [string first "$name " [lindex $block 0]] == 0} {
@@ -212,7 +231,6 @@ proc ::danfit::runner::readResults {channel} {
         } else {
             puts "      | $line"
         }
-        flush stdout
     }
 
     # Keep an unterminated failure block visible
@@ -247,19 +265,53 @@ proc ::danfit::runner::problems {file status} {
     return $problems
 }
 
-# Run one test file and tally its results
-proc ::danfit::runner::runFile {path} {
+# Start the next waiting file, if any
+proc ::danfit::runner::startNext {} {
+    variable queue
+    variable running
+
+    if {![llength $queue]} {
+        return
+    }
+    set queue [lassign $queue path]
+    set channel [launch $path]
+    fconfigure $channel -blocking 0
+    dict set running $channel [dict create path $path start [clock milliseconds] output ""]
+    fileevent $channel readable [list ::danfit::runner::collect $channel]
+    puts "   started [file tail $path]"
+    flush stdout
+}
+
+# Take what a running file printed, and report it once it has ended
+proc ::danfit::runner::collect {channel} {
+    variable running
+    variable left
+
+    set text [read $channel]
+    dict set running $channel output "[dict get $running $channel output]$text"
+    if {![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    set entry [dict get $running $channel]
+    dict unset running $channel
+    set status [finish $channel]
+    set seconds [expr {([clock milliseconds] - [dict get $entry start]) / 1000.0}]
+    report [dict get $entry path] [split [dict get $entry output] \n] $status $seconds
+    incr left -1
+    startNext
+}
+
+# Print one ended test file's results and tally them
+proc ::danfit::runner::report {path lines status seconds} {
     variable passed
     variable failed
     variable misses
 
     set tail [file tail $path]
     puts "-- $tail"
-    flush stdout
-
-    set channel [launch $path]
-    set file [readResults $channel]
-    set problems [problems $file [finish $channel]]
+    set file [readResults $lines]
+    set problems [problems $file $status]
 
     # Take the pass count from the summary when names were not printed
     set filePassed [dict get $file passed]
@@ -278,13 +330,29 @@ proc ::danfit::runner::runFile {path} {
     if {$fileMisses} {
         append counts ", [plural $fileMisses {listed miss} {listed misses}]"
     }
+    set took [format "%.1f s" $seconds]
     if {[llength $problems]} {
         incr failed
-        puts "   $tail: BROKEN, [join $problems {, }] ($counts)"
+        puts "   $tail: BROKEN, [join $problems {, }] ($counts, $took)"
     } else {
-        puts "   $tail: $counts"
+        puts "   $tail: $counts ($took)"
     }
     flush stdout
+}
+
+# Run every file, as many at once as the jobs allow
+proc ::danfit::runner::runAll {files jobs} {
+    variable queue
+    variable left
+
+    set queue $files
+    set left [llength $files]
+    for {set k 0} {$k < $jobs} {incr k} {
+        startNext
+    }
+    while {$left > 0} {
+        vwait ::danfit::runner::left
+    }
 }
 
 # Name a path relative to the project root where possible
@@ -356,13 +424,16 @@ proc ::danfit::runner::main {arguments} {
 
     # Run the files from the project root so their relative paths agree
     cd $root
-    puts "running [plural [llength $files] {test file} {test files}] from [shown $dir]"
-    foreach path $files {
-        runFile $path
-    }
+    set jobs [dict get $settings -jobs]
+    puts "running [plural [llength $files] {test file} {test files}] from [shown $dir],\
+        [plural $jobs {file at a time} {files at a time}]"
+    flush stdout
+    set start [clock milliseconds]
+    runAll $files $jobs
 
     judgeListings [dict exists $arguments -match]
 
+    puts [format "tests took %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {$misses} {
         puts "[plural $misses {listed miss} {listed misses}] (see $pendingName)"
     }

@@ -8,7 +8,6 @@ namespace eval benchdeck {
 lappend auto_path [file join $benchdeck::root lib]
 package require danfit
 
-set benchdeck::library [danfit::kit::library]
 source [file join $benchdeck::root benches lna guard.tcl]
 
 # Read a bench deck from the project
@@ -22,8 +21,7 @@ proc benchdeck::read {path} {
 
 # Lines of the kit's corner, the temperature and the supply
 proc benchdeck::header {corner temp vdd} {
-    variable library
-    return [list ".lib $library $corner" ".temp $temp" ".param vdd=$vdd"]
+    return [concat [::danfit::kit::section $corner] [list ".temp $temp" ".param vdd=$vdd"]]
 }
 
 # A stand-in for the block with the block's ports and the given elements.

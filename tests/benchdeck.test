@@ -43,11 +43,14 @@ test simulate-error {an ngspice run that fails raises an error} -body {
         [file join $benchdeck::root build tests benchdeck broken]
 } -returnCodes error -match glob -result {ngspice*}
 
-test assemble-header {the header carries corner, temperature and supply} -body {
+test assemble-header {the header carries the corner's section of the library, temperature and supply} -body {
     set deck [benchdeck::assemble "title\nX1 a b lna\n.end" ss 85 1.62]
     set lines [split $deck \n]
-    list [lindex $lines 0] [string match "*sky130.lib.spice ss" [lindex $lines 1]] \
-        [lindex $lines 2] [lindex $lines 3]
-} -result {title 1 {.temp 85} {.param vdd=1.62}}
+    set section [danfit::kit::section ss]
+    set count [llength $section]
+    list [lindex $lines 0] [expr {[lrange $lines 1 $count] eq $section}] \
+        [llength [lsearch -all $section "*parameters_fet_ss.spice\""]] \
+        [lindex $lines $count+1] [lindex $lines $count+2]
+} -result {title 1 1 {.temp 85} {.param vdd=1.62}}
 
 cleanupTests

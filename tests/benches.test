@@ -56,6 +56,27 @@ test ac-worst-low {a series capacitor makes S11 worst at 860 MHz} -body {
     benchdeck::agree $s11 $low 0.01
 } -result 1
 
+test ac-grid-only {a short to vss at 865 MHz, between two points of the 10 MHz grid, is not counted} -body {
+    set pi [expr {acos(-1)}]
+    set capacitance 0.01e-12
+    set inductance [expr {1 / ((2 * $pi * 865e6) ** 2 * $capacitance)}]
+    lassign [ac_figures notch "Rin rfin vss 50\nLs rfin x $inductance\nCs x y $capacitance\nRloss y vss 1" 1] s11
+
+    # Hand S11 of 50 ohm beside the series LC and 1 ohm, worst on the grid
+    set worst -1e9
+    for {set k 0} {$k <= 10} {incr k} {
+        set omega [expr {2 * $pi * (860e6 + 10e6 * $k)}]
+        set x [expr {$omega * $inductance - 1 / ($omega * $capacitance)}]
+        set conductance [expr {1 / 50.0 + 1 / (1 + $x * $x)}]
+        set susceptance [expr {-$x / (1 + $x * $x)}]
+        set squared [expr {$conductance ** 2 + $susceptance ** 2}]
+        set worst [expr {max($worst, [s11_db [expr {$conductance / $squared}] [expr {-$susceptance / $squared}]])}]
+    }
+    set notch [s11_db [expr {50.0 / 51.0}] 0]
+    puts [format "  hand: worst %.4f dB on the grid, %.4f dB at 865 MHz" $worst $notch]
+    list [benchdeck::agree $s11 $worst 0.01] [expr {$s11 < -10.0}]
+} -result {1 1}
+
 puts "benches.test: dc bench against a hand calculation"
 
 # Run the dc bench once on a stand-in whose 1 kohm switched load takes

@@ -244,6 +244,11 @@ proc small_bench {folder args} {
     return $path
 }
 
+test runner-error-mid-line {an error that follows a progress line on the same line is found} -body {
+    list [benchrun::errorLine " Reference value :  8.60000e+08Error: no such plot named op1\nNo. of Data Rows : 21\n"] \
+        [benchrun::errorLine "Note: Starting dynamic gmin stepping\nNo. of Data Rows : 1\ngain_db = 2.07e+01\n"]
+} -result {{Reference value :  8.60000e+08Error: no such plot named op1} {}}
+
 test runner-ngspice-error-line {an ngspice error line fails the run even when ngspice exits 0} -body {
     set folder [file join $runs error-line]
     set bench [small_bench $folder "let y = 2" "let x = v(nokit)" "print y"]

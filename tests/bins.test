@@ -142,6 +142,73 @@ test bins-one-place {no project file but the session starts ngspice itself} -bod
     set found
 } -result {}
 
+puts "bins.test: sections of the model library in place of .lib"
+
+test section-tt {the tt section gives its parameters and every include with a full path that exists} -body {
+    set lines [danfit::kit::section tt]
+    set params [lsearch -all -inline $lines .param*]
+    set includes [lsearch -all -inline $lines .include*]
+    set missing [lmap line $includes {
+        regexp {^\.include "([^"]+)"$} $line -> path
+        expr {[file pathtype $path] eq "absolute" && [file isfile $path] ? [continue] : $line}
+    }]
+    list [llength $lines] [llength $params] [llength $includes] $missing \
+        [string match *continuous/parameters_fet_tt.spice\" [lindex $includes 0]]
+} -result {18 5 13 {} 1}
+
+test section-corners {every corner of danfit has its section, and ss reads the ss parameters} -body {
+    set found {}
+    foreach corner $danfit::kit::corners {
+        lappend found $corner [llength [lsearch -all [danfit::kit::section $corner] *parameters_fet_$corner.spice\"]]
+    }
+    set found
+} -result {tt 1 ss 1 ff 1 sf 1 fs 1}
+
+test section-unknown {a section that the library lacks fails} -body {
+    danfit::kit::section zz
+} -returnCodes error -match glob -result {the model library */sky130.lib.spice has no section zz}
+
+test section-no-library {a missing library file fails} -body {
+    danfit::kit::section tt [file join $runs nokit.lib.spice]
+} -returnCodes error -match glob -result {no model library at */nokit.lib.spice}
+
+set broken [file join $root tests cases kit broken.lib.spice]
+foreach {name result} {
+    element {section element of * holds "R1 a 0 1k" at line 4, which is neither .param nor .include}
+    missing {section missing of * includes */nothere.spice, which does not exist}
+    crossed {section crossed of * ends as other at line 13}
+    empty {section empty of * is empty}
+    open {section open of * has no .endl}
+} {
+    test section-broken-$name "a broken section ($name) fails" -body {
+        danfit::kit::section $name $broken
+    } -returnCodes error -match glob -result $result
+}
+
+# Drain current of a 10 um nfet at one bias, loaded by .lib or by the section
+proc sectionCurrent {name loading} {
+    set folder [file join $::runs $name]
+    set deck [join [list "nfet current at one bias" {*}$loading ".temp 27" \
+        "Vg g 0 0.8" "Vd d 0 0.9" "X1 d g 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4" \
+        ".control" "set numdgt=12" "op" "let drain = -i(vd)" "print drain" ".endc" ".end" ""] \n]
+    set log [danfit::session::run $folder $deck]
+    if {![regexp -line {^drain\s*=\s*(\S+)} $log -> current]} {
+        error "no drain current in $folder"
+    }
+    return $current
+}
+
+test section-same-models {the section gives the same drain current as .lib, to every printed digit} -body {
+    set start [clock milliseconds]
+    set viaLib [sectionCurrent via-lib [list ".lib \"[danfit::kit::library]\" tt"]]
+    set middle [clock milliseconds]
+    set viaSection [sectionCurrent via-section [danfit::kit::section tt]]
+    set end [clock milliseconds]
+    puts [format "  .lib %s A in %.1f s, section %s A in %.1f s" $viaLib \
+        [expr {($middle - $start) / 1000.0}] $viaSection [expr {($end - $middle) / 1000.0}]]
+    expr {$viaLib eq $viaSection}
+} -result 1
+
 puts "bins.test: M1's bias against a plain deck with the kit's spinit"
 
 # M1 at the mirror's current, with V_DS at its own V_GS

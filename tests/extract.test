@@ -59,7 +59,7 @@ test extract-small-fits {the reference and linear fits agree and both fit the gr
 # 290 K by a literal dtemp, and whose F is the plain ratio of output noise
 proc literalDeck {vgs} {
     return [join [list "10 um nfet from a 290 K source" \
-        ".lib \"[danfit::kit::library]\" tt" ".temp 85" \
+        {*}[danfit::kit::section tt] ".temp 85" \
         "Vg g 0 [format %.12g $vgs]" "Vd d 0 0.9" \
         "Xm dx gx 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4" \
         "Lg g gx 1" "Ld d dx 1" "Cin in gx 1e-6" "Cout dx out 1e-6" "Rl out 0 50 noisy=0" \

@@ -134,9 +134,67 @@ test guard-garbled-file {a garbled line in the guard file fails the judgement} -
     set folder [file join $runs garbled-file]
     file delete -force $folder
     file mkdir $folder
-    benchrun::writeText [file join $folder guard_on.txt] "v(xdut.gn) = 7.3e-01\nv(xdut.gp) = nan\n"
+    benchrun::writeText [file join $folder guard_on.txt] "op1.v(xdut.gn) = 7.3e-01\nop1.v(xdut.gp) = nan\n"
     benchrun::guard::judge {on guard_on.txt} $folder 1.8
-} -returnCodes error -result {garbled operating point line "v(xdut.gp) = nan"}
+} -returnCodes error -result {garbled operating point line "op1.v(xdut.gp) = nan"}
+
+puts "guard.test: the operating point kept by the analysis, read from its op plot"
+
+# Write a guard file of a point as ngspice prints it from a plot, and judge
+# it at 1.8 V: ok with the plot, or the error line
+proc judged {name plot values {state on}} {
+    global runs
+    set folder [file join $runs $name]
+    file delete -force $folder
+    file mkdir $folder
+    set file [dict get {on guard_on.txt off guard_off.txt} $state]
+    set lines [lmap {key value} $values {format "%s = %s" $plot$key $value}]
+    benchrun::writeText [file join $folder $file] "[join $lines \n]\n"
+    if {[catch {benchrun::guard::judge [dict create $state $file] $folder 1.8} message]} {
+        return $message
+    }
+    return [list ok [regexp -inline {\(op[0-9]+\)} [lindex $message 0]]]
+}
+
+test guard-plot-read {a physical point read from op1 passes and names its plot} -body {
+    judged plot-read op1. $physical
+} -result {ok (op1)}
+
+test guard-plot-net-inside {a net 0.199 V below vss in the op plot passes} -body {
+    judged plot-inside op1. [point v(xdut.gp) -0.199]
+} -result {ok (op1)}
+
+test guard-plot-net-outside {a net 0.201 V above vdd in the op plot fails} -body {
+    judged plot-outside op1. [point v(rfout) 2.001]
+} -result {operating point outside the supplies: rfout at 2.001 V with en high, outside -0.20 to 2.00 V}
+
+test guard-plot-takes-in {a supply taking current in, read from op2 with en low, fails} -body {
+    judged plot-takes-in op2. [point i(vdd) 2e-6] off
+} -result {operating point with the vdd source taking in 0.002 mA with en low}
+
+test guard-plot-missing {an empty guard file, as ngspice leaves it when the op plot is missing, fails} -body {
+    judged plot-missing "" {}
+} -result {ngspice printed no operating point to guard_on.txt, so the op plot that it reads is missing}
+
+test guard-plot-current {values printed from the current plot, with no op plot named, fail} -body {
+    judged plot-current "" $physical
+} -result {v(xdut.gn) in guard_on.txt is not read from an op plot}
+
+test guard-plot-other {values printed from an ac plot fail} -body {
+    judged plot-other ac1. $physical
+} -result {ac1.v(xdut.gn) in guard_on.txt is not read from an op plot}
+
+test guard-plot-mixed {a file that mixes two op plots fails} -body {
+    set folder [file join $runs plot-mixed]
+    file delete -force $folder
+    file mkdir $folder
+    set lines {}
+    dict for {key value} $physical {
+        lappend lines "[expr {$key eq "i(vdd)" ? "op2" : "op1"}].$key = $value"
+    }
+    benchrun::writeText [file join $folder guard_on.txt] "[join $lines \n]\n"
+    benchrun::guard::judge {on guard_on.txt} $folder 1.8
+} -returnCodes error -result {guard_on.txt mixes the plots op1 and op2}
 
 puts "guard.test: the benches print the guard"
 
@@ -151,17 +209,23 @@ proc printed {bench name} {
     return [lsort $names]
 }
 
-test guard-benches {ac, noise and dc print every guarded net and the supply, dc with en low too} -body {
+test guard-benches {ac, noise and dc print every guarded net and the supply from an op plot, dc with en low too} -body {
     set expected [lsort [concat $benchrun::guard::nets [list $benchrun::guard::supply]]]
     set result {}
     foreach name {ac noise dc} {
         set bench [benchrun::readText [file join $benchdeck::root benches lna $name.sp]]
         set wanted [benchrun::guard::wanted $bench]
-        set complete [lmap file [dict values $wanted] {expr {[printed $bench $file] eq $expected}}]
-        lappend result $name [dict keys $wanted] $complete
+        set plots {}
+        foreach file [dict values $wanted] {
+            set names [printed $bench $file]
+            set plot [lsort -unique [lmap key $names {regsub {\..*$} $key {}}]]
+            set nets [lsort [lmap key $names {regsub {^op[0-9]+\.} $key {}}]]
+            lappend plots [list $plot [expr {$nets eq $expected}]]
+        }
+        lappend result $name [dict keys $wanted] $plots
     }
     set result
-} -result {ac on 1 noise on 1 dc {on off} {1 1}}
+} -result {ac on {{op1 1}} noise on {{op1 1}} dc {on off} {{op1 1} {op2 1}}}
 
 puts "guard.test: the runner with the guard on stand-ins"
 
@@ -199,8 +263,23 @@ test guard-runner-passes {a stand-in at a physical point gives its figures} -bod
     lassign [run_stand_in passes benches/lna/ac.sp [amplifier]] code output stderr
     puts "  exit $code, stdout: [join [split $output \n] {; }]"
     list $code [llength [split $output \n]] \
-        [string match "*run.tcl: operating point with en high: gn 0.000 V*" $stderr]
+        [string match "*run.tcl: operating point with en high (op1): gn 0.000 V*" $stderr]
 } -result {0 2 1}
+
+test guard-runner-no-plot {the ac bench without keepopinfo has no op plot, and the run fails with one line} -body {
+    set folder [file join $runs no-plot-bench]
+    file mkdir $folder
+    set bench [benchrun::readText [file join $benchdeck::root benches lna ac.sp]]
+    if {![regsub -line {^(\.options klu) keepopinfo$} $bench {\1} bench]} {
+        error "ac.sp sets no keepopinfo"
+    }
+    set path [file join $folder ac.sp]
+    benchrun::writeText $path $bench
+    lassign [run_stand_in no-plot $path [amplifier]] code output stderr
+    set last [lindex [split $stderr \n] end]
+    puts "  exit $code, last line: $last"
+    list $code $output [string match "run.tcl: ngspice error *op1*" $last]
+} -result {1 {} 1}
 
 test guard-runner-net {a net outside the supplies voids the run with one line and no figure} -body {
     lassign [run_stand_in net benches/lna/ac.sp [amplifier "Vpush vcas vss 2.3"]] \

@@ -63,7 +63,7 @@ proc resistor_deck {corrected temp} {
     }
     set lines [list \
         "R_f noise check" \
-        ".lib $benchdeck::library tt" \
+        {*}[danfit::kit::section tt] \
         ".temp $temp" \
         ".include $benchdeck::root/cells/lna/sizes.spice" \
         ".subckt rfonly rfout" \

@@ -88,7 +88,7 @@ test oppoint-with-options {with the bench options the dc bench finds the physica
     puts [format "  idd_ma %.4f, mirror_ratio %.3f, vrfout %.4f V" $idd $ratio \
         [dict get $figures vrfout]]
     list $code [expr {$idd > 2.5 && $idd < 3.5}] [expr {$ratio > 25 && $ratio < 31}] \
-        [string match "*operating point with en high: gn 0.7*" $stderr]
+        [string match "*operating point with en high (op1): gn 0.7*" $stderr]
 } -result {0 1 1 1}
 
 test oppoint-ac-without-options {without the bench options the ac bench lands outside the supplies too} -body {

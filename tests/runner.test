@@ -144,6 +144,52 @@ namespace eval ::runnertest {
         set run [run -dir $here -pending [file join $cases clean pending] -match clean*]
         list [exitKind $run] [string match "*no test files*" [tail $run]]
     } -result {nonzero 1}
+
+    # Files at once
+    variable root [file dirname $here]
+
+    # Run the pair of files that each wait for the other, with no marks left
+    # from an earlier run
+    proc runPair {jobs} {
+        variable root
+        file delete -force [file join $root build tests runner pair]
+        return [runCase pair -jobs $jobs]
+    }
+
+    # Lines between a file's heading and its count line
+    proc block {run name} {
+        set lines [dict get $run lines]
+        set first [lsearch -exact $lines "-- $name.test"]
+        set last [lsearch -glob $lines "   $name.test: *"]
+        return [lrange $lines $first+1 $last-1]
+    }
+
+    test runner-5.1 {two jobs run two files at once} -body {
+        set run [runPair 2]
+        list [exitKind $run] [count $run "-- *.test"] [count $run "   started *.test"] [tail $run]
+    } -result {zero 2 2 {{2 passed, 0 failed}}}
+
+    test runner-5.2 {one job runs the files in turn, so neither sees the other} -body {
+        set run [runPair 1]
+        list [exitKind $run] [count $run "*FAIL*-1.1"] [tail $run]
+    } -result {nonzero 1 {{1 passed, 1 failed}}}
+
+    test runner-5.3 {each file's lines are printed together, under its own heading} -body {
+        set run [runPair 2]
+        list [block $run alpha] [block $run beta]
+    } -result {{{   pass   alpha-1.1}} {{   pass   beta-1.1}}}
+
+    test runner-5.4 {each count line gives the file's time} -body {
+        set run [runPair 2]
+        count $run "   *.test: 1 passed, 0 failed (*.* s)"
+    } -result 2
+
+    test runner-5.5 {a job count that is not a whole number of at least 1 is a one-line error} -body {
+        set zero [runCase clean -jobs 0]
+        set word [runCase clean -jobs many]
+        list [exitKind $zero] [llength [dict get $zero lines]] [tail $zero] \
+            [exitKind $word] [llength [dict get $word lines]]
+    } -result {nonzero 1 {{all.tcl: -jobs takes a whole number of at least 1, not "0"}} nonzero 1}
 }
 
 cleanupTests

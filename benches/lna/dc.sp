@@ -2,6 +2,10 @@ LNA dc bench: supply current enabled and disabled
 
 .include $ROOT/benches/lna/options.spice
 
+* Solve with KLU, which gives the RC netlist's operating point several times
+* faster than Sparse
+.options klu
+
 * Supply through a 0 V sense source at the vdd pin
 Vdd vsup 0 {vdd}
 Vsense vsup vdd 0
@@ -20,7 +24,7 @@ Xdut vdd 0 rfin rfout en fc ibias lna
 .control
 * Enabled, with the operating point that run.tcl checks
 op
-print v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vcas) v(xdut.dp) v(xdut.db) v(rfout) v(ibias) i(vdd) > guard_on.txt
+print op1.v(xdut.gn) op1.v(xdut.gp) op1.v(xdut.vddv) op1.v(xdut.vcas) op1.v(xdut.dp) op1.v(xdut.db) op1.v(rfout) op1.v(ibias) op1.i(vdd) > guard_on.txt
 let idd_ma = i(vsense) * 1e3
 let vrfout = v(rfout)
 let ipin_ua = i(vpin) * 1e6
@@ -30,7 +34,7 @@ print idd_ma vrfout ipin_ua mirror_ratio
 * Disabled, checked the same way
 alter Ven dc = 0
 op
-print v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vcas) v(xdut.dp) v(xdut.db) v(rfout) v(ibias) i(vdd) > guard_off.txt
+print op2.v(xdut.gn) op2.v(xdut.gp) op2.v(xdut.vddv) op2.v(xdut.vcas) op2.v(xdut.dp) op2.v(xdut.db) op2.v(rfout) op2.v(ibias) op2.i(vdd) > guard_off.txt
 let ioff_ua = i(vsense) * 1e6
 print ioff_ua
 .endc

@@ -93,6 +93,31 @@ proc benchrun::guard::check {values vdd state} {
     return $delivered
 }
 
+# Take the plot off the names that a guard file holds, op1.v(xdut.gn) as
+# v(xdut.gn), and return the plot and the values. Every name must come from
+# one op plot, the operating point that an analysis solved and kept, never
+# from whatever plot is current.
+proc benchrun::guard::fromPlot {values name} {
+    if {![dict size $values]} {
+        error "ngspice printed no operating point to $name, so the op plot that it reads is missing"
+    }
+    set plots {}
+    set stripped [dict create]
+    dict for {key value} $values {
+        if {![regexp {^(op[0-9]+)\.(.+)$} $key -> plot net]} {
+            error "$key in $name is not read from an op plot"
+        }
+        if {$plot ni $plots} {
+            lappend plots $plot
+        }
+        dict set stripped $net $value
+    }
+    if {[llength $plots] > 1} {
+        error "$name mixes the plots [join $plots { and }]"
+    }
+    return [list [lindex $plots 0] $stripped]
+}
+
 # Judge every operating point that a bench printed in a run folder, given
 # the files of its states, and return a line for each
 proc benchrun::guard::judge {wanted folder vdd} {
@@ -103,14 +128,15 @@ proc benchrun::guard::judge {wanted folder vdd} {
         if {![file isfile $path]} {
             error "ngspice wrote no operating point to $path"
         }
-        set values [::benchrun::printedValues [::benchrun::readText $path] "operating point"]
+        set printed [::benchrun::printedValues [::benchrun::readText $path] "operating point"]
+        lassign [fromPlot $printed $name] plot values
         set delivered [check $values $vdd $state]
         set voltages {}
         foreach net {v(xdut.gn) v(xdut.gp) v(xdut.vcas) v(rfout)} {
             lappend voltages [format "%s %.3f V" [netName $net] [dict get $values $net]]
         }
-        lappend lines [format "operating point %s: %s, supply %.4g mA" \
-            [dict get $states $state] [join $voltages ", "] [expr {1e3 * $delivered}]]
+        lappend lines [format "operating point %s (%s): %s, supply %.4g mA" \
+            [dict get $states $state] $plot [join $voltages ", "] [expr {1e3 * $delivered}]]
     }
     return $lines
 }

@@ -3,6 +3,10 @@ LNA noise bench: noise figure from a 50 ohm source at 290 K
 .include $ROOT/cells/lna/sizes.spice
 .include $ROOT/benches/lna/options.spice
 
+* Keep the noise analysis's own operating point as the plot op1 for the
+* guard. ngspice 45 refuses .noise under KLU, so this bench keeps Sparse.
+.options keepopinfo
+
 * Supply, enabled, fast-charge open
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -36,11 +40,11 @@ Vnf nf2 0 0
 Fnf rfout xdut.gn Vnf 1
 
 .control
-* Operating point, which run.tcl checks before it passes on any figure
-op
-print v(xdut.gn) v(xdut.gp) v(xdut.vddv) v(xdut.vcas) v(xdut.dp) v(xdut.db) v(rfout) v(ibias) i(vdd) > guard_on.txt
-
 noise v(rfout) Vs lin 1 915e6 915e6 1
+
+* Operating point of the noise analysis, which run.tcl checks before it
+* passes on any figure
+print op1.v(xdut.gn) op1.v(xdut.gp) op1.v(xdut.vddv) op1.v(xdut.vcas) op1.v(xdut.dp) op1.v(xdut.db) op1.v(rfout) op1.v(ibias) op1.i(vdd) > guard_on.txt
 setplot noise1
 
 * Write every noise term into the run folder for the wire share

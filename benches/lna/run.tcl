@@ -175,12 +175,24 @@ proc benchrun::simulate {deck folder} {
         error "ngspice exited with $status, see $log"
     }
     set output [readText $log]
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|^\s*doAnalyses:} $line]} {
-            error "ngspice error \"[string trim $line]\", see $log"
-        }
+    set line [errorLine $output]
+    if {$line ne ""} {
+        error "ngspice error \"$line\", see $log"
     }
     return $output
+}
+
+# First line of ngspice's output that reports an error, or nothing. ngspice
+# ends a progress line without a newline, so an error can follow one on the
+# same line.
+proc benchrun::errorLine {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|^\s*doAnalyses:} $line]
+                || [regexp {(Error|ERROR|Fatal|FATAL)\s*:} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
 }
 
 # Pick each expected figure from the output, once and as a number

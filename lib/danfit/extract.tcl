@@ -338,7 +338,7 @@ proc ::danfit::extract::netlist {settings} {
     set current [expr {$id eq "" ? "no bias" : [format "I_D %g A" $id]}]
     lappend lines \
         [format "danfit extraction: %s, %s, %s, %g C" [subject $settings] $current $corner $temp] \
-        ".lib \"[::danfit::kit::library]\" $corner" \
+        {*}[::danfit::kit::section $corner] \
         ".temp $temp"
     if {$subckt ne ""} {
         lappend lines ".include \"[dict get $settings part file]\""

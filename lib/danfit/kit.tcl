@@ -44,6 +44,72 @@ proc ::danfit::kit::library {} {
     return $path
 }
 
+# Lines of one section of the model library, each .include with its full
+# path, to put in a deck in place of .lib. ngspice 45 takes about 4.4 s to
+# resolve a .lib of the combined library and a quarter of a second to read
+# the same files as includes.
+proc ::danfit::kit::section {name {path ""}} {
+    if {$path eq ""} {
+        set path [library]
+    }
+    if {![file isfile $path]} {
+        error "no model library at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set folder [file dirname [file normalize $path]]
+
+    # Cut out the section
+    set lines {}
+    set inside 0
+    set closed 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase {^\.lib\s+(\S+)$} $line -> section] && $section eq $name} {
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.endl(\s+(\S+))?$} $line -> - section]} {
+            if {$section ne "" && $section ne $name} {
+                error "section $name of $path ends as $section at line $number"
+            }
+            set closed 1
+            break
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+
+        # Keep parameters, and give every include its full path
+        if {[regexp -nocase {^\.param\s} $line]} {
+            lappend lines $line
+        } elseif {[regexp -nocase {^\.include\s+"?([^"]+?)"?$} $line -> file]} {
+            set file [file join $folder $file]
+            if {![file isfile $file]} {
+                error "section $name of $path includes $file, which does not exist"
+            }
+            lappend lines ".include \"$file\""
+        } else {
+            error "section $name of $path holds \"$line\" at line $number, which is neither .param nor .include"
+        }
+    }
+    if {!$inside} {
+        error "the model library $path has no section $name"
+    }
+    if {!$closed} {
+        error "section $name of $path has no .endl"
+    }
+    if {![llength $lines]} {
+        error "section $name of $path is empty"
+    }
+    return $lines
+}
+
 # One field of a device's entry
 proc ::danfit::kit::device {name key} {
     variable devices

@@ -500,7 +500,7 @@ proc ::danfit::size::pointDeck {settings point pairs} {
 
     set lines [list \
         "danfit size-lna: operating points and passive parts at $corner, $temp C, vdd $vdd V" \
-        ".lib \"[::danfit::kit::library]\" $process" \
+        {*}[::danfit::kit::section $process] \
         ".temp $temp" \
         ".param vdd=$vdd" \
         ".include sizes.spice" \

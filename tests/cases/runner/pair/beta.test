@@ -1,0 +1,22 @@
+# Fixture file that passes only while alpha.test runs beside it
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+# Leave a mark, then wait for the mark of the other file, 200 looks at most
+set marks [file join [pwd] build tests runner pair]
+file mkdir $marks
+close [open [file join $marks beta] w]
+
+test beta-1.1 {sees alpha.test running beside it} {
+    set seen 0
+    for {set look 0} {$look < 200 && !$seen} {incr look} {
+        set seen [file exists [file join $marks alpha]]
+        if {!$seen} {
+            after 25
+        }
+    }
+    set seen
+} 1
+
+cleanupTests

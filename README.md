@@ -79,7 +79,7 @@ The options are listed below. Widths and lengths are in micrometres, and every v
 
 ### How a run works
 
-A run is one ngspice process with one thread, in its own folder, that loads the kit's combined library once. The deck holds a copy of the device for each gate variant and one more for `.sp`, all on one gate and drain bias fed through 1 H chokes. The couplers are sized for 0.1 milliohm at the analysis frequency instead of the 1 F of a textbook bench, because a 1 F capacitor next to a source of a few kilohms leaves ngspice's noise solve ill-conditioned (the fit residual at M1 was 7e-4 dB with 1 F and 2e-9 dB with 1.7 uF). The deck's `.control` block does every stage and prints each result as `name = value`, and Tcl reads only the names that it expects. A missing or garbled line, an ngspice error, or a current that no gate voltage up to 1.8 V reaches stops the run with a one-line reason.
+A run is one ngspice process with one thread, in its own folder, that loads the kit's combined library once. danfit reads the corner's section of the library and writes its parameters and includes into the deck, because ngspice 45 took 4.1 s to resolve `.lib` of that file where the same includes took 0.2 s, with the same drain current to every printed digit (tests/bins.test). The deck holds a copy of the device for each gate variant and one more for `.sp`, all on one gate and drain bias fed through 1 H chokes. The couplers are sized for 0.1 milliohm at the analysis frequency instead of the 1 F of a textbook bench, because a 1 F capacitor next to a source of a few kilohms leaves ngspice's noise solve ill-conditioned (the fit residual at M1 was 7e-4 dB with 1 F and 2e-9 dB with 1.7 uF). The deck's `.control` block does every stage and prints each result as `name = value`, and Tcl reads only the names that it expects. A missing or garbled line, an ngspice error, or a current that no gate voltage up to 1.8 V reaches stops the run with a one-line reason.
 
 Every run folder gets the kit's own ngspice init, libs.tech/ngspice/spinit, copied in as .spiceinit, which ngspice reads before any init named by SPICE_USERINIT_DIR or HOME. It sets `ngbehavior=hsa`, under which ngspice bins a device with fingers on its finger width W/nf, as the kit intends and as `signoff` runs the block. Without it ngspice 45 bins on the total width, and M1 as it was then drawn (240 um in 96 fingers of 2.5 um) fell into the bin for 7 um and wider: at V_GS 0.7468 V and V_DS 0.74 V it carried 2.30 mA there against 1.745 mA in its own bin. A kit whose init sets no such behaviour fails the run. The tests' bench decks and benches/lna/run.tcl start ngspice through the same procedure, `danfit::session::batch`. A run that `signoff` starts keeps the init that `signoff` names, and tests/bins.test holds M1's gate voltage from danfit within 0.1% of a plain deck run with the kit's spinit.
 
@@ -184,13 +184,15 @@ The design, its sizes and the reasons for them are in doc/lna_design.md. The ben
 
 | Bench | Analyses | Figures |
 |---|---|---|
-| benches/lna/ac.sp | .ac from 860 to 960 MHz in 10 MHz steps and at 915 MHz, 50 ohm port, 0.2 pF load | ac.s11_max_db, ac.gain_db |
+| benches/lna/ac.sp | .ac from 860 to 960 MHz in 5 MHz steps, S11 taken on the 10 MHz points and the gain at 915 MHz, 50 ohm port, 0.2 pF load | ac.s11_max_db, ac.gain_db |
 | benches/lna/noise.sp | .noise at 915 MHz, NF referred to a 290 K source | noise.nf_db, noise.rf_share, noise.wire_share, noise.share_* |
 | benches/lna/dc.sp | Operating point with en high, then with en low | dc.idd_ma, dc.ipin_ua, dc.mirror_ratio, dc.ioff_ua |
 
 ngspice 45 drops the body tempco of the kit's res_xhigh_po, so signoff runs every bench as a command through benches/lna/run.tcl. The script copies the netlist into the run folder with the body length of every res_xhigh_po scaled by the body's tempco at the corner's temperature, runs the bench on that copy, and prints the bench's figures. On an RC-extracted netlist it also prints noise.wire_share, the share of the output noise power from the extracted wire resistors (Rw), and writes the share of each net to wire_share.txt in the run folder. On every netlist it prints the noise budget (benches/lna/shares.tcl): the shares of the output noise power from the source (share_source), M1 (share_m1, with its 1/f part in share_m1_flicker), M2 (share_m2), R_f's body and heads (share_rf_body, share_rf_heads), the wires (share_wires) and the rest (share_rest). The groups are taken from the netlist's nets, so they hold on the renumbered RC netlist too, and they must add up to the total. noise_shares.txt in the run folder gives each group's share and term count. The dc bench goes through the same script, so R_c, which sets the cascode gate vcas at the cold corners, carries its tempco there too.
 
-The block has more than one DC solution in ngspice, because the body of a res_xhigh_po becomes a negative resistance far outside the supplies (see "Operating point" in the design notes). Every bench therefore includes benches/lna/options.spice, which makes ngspice step gmin from the first iteration of every operating point (`.options noopiter`), and checks the operating point before it gives a figure. Each bench runs `op` first and prints gn, gp, vddv, vcas, dp, db, rfout, ibias and the current of its vdd source to guard_on.txt in the run folder, and the dc bench prints them again with en low to guard_off.txt. run.tcl (benches/lna/guard.tcl) fails the run with one line when a net lies more than 0.2 V below vss or above vdd, or when the vdd source takes current in or, with en high, delivers none. signoff then has no figure from that run, so the row that needs it fails.
+The block has more than one DC solution in ngspice, because the body of a res_xhigh_po becomes a negative resistance far outside the supplies (see "Operating point" in the design notes). Every bench therefore includes benches/lna/options.spice, which makes ngspice step gmin from the first iteration of every operating point (`.options noopiter`), and checks the operating point before it gives a figure. Each bench solves one operating point for each analysis. The ac and noise benches set `.options keepopinfo`, so ngspice keeps the operating point that the analysis solved as the plot op1, and they print gn, gp, vddv, vcas, dp, db, rfout, ibias and the current of their vdd source from that plot (op1.v(xdut.gn) and so on) to guard_on.txt in the run folder. The dc bench prints the same from its `op` with en high (op1) to guard_on.txt and with en low (op2) to guard_off.txt. A guard file whose names come from no op plot, or from two, fails the run, and so does an empty one, which is what ngspice leaves when the plot is missing. run.tcl (benches/lna/guard.tcl) fails the run with one line when a net lies more than 0.2 V below vss or above vdd, or when the vdd source takes current in or, with en high, delivers none. signoff then has no figure from that run, so the row that needs it fails.
+
+The ac and dc benches solve under `.options klu`, which gave the same figures as ngspice's default Sparse solver at the 27 points in a fraction of the time. ngspice 45 refuses `.noise` under KLU, so the noise bench keeps Sparse. The run times and the evidence are in the design notes, "Run cost".
 
 signoff/lna.toml adds rows of the block's own to the specification's: noise.wire_share at most 0.05 at tt, which keeps the layout's wiring from eating the NF budget, dc.mirror_ratio, (idd - I_pin) / I_pin with I_pin read through a 0 V source in the bench's sink, within 5% of the drawn 28 at every corner and supply, and idd_mc_hot, gain_mc_hot and nf_mc_hot, which repeat the specification's 40 mismatch samples of current, gain and NF at tt_hot. signoff runs the specification's mismatch rows at tt_cold only, and gain and NF are worst hot.
 
@@ -250,4 +252,4 @@ The candidates within 0.01 dB of the best NF margin are ranked by the least gain
 
 ## Tests and the pending list
 
-`make test` runs tests/all.tcl, which runs each tests/*.test file in its own tclsh and ends with the line `N passed, M failed`. A figure, row, cell or fault that is not met or not built yet is listed in signoff/pending with its reason, and CI prints the list. A failing test may be listed there as `tests:NAME`, and it is then printed as a listed miss and does not fail the run. A listed test that passes fails the run until its row is removed. No release is cut while the list holds a row.
+`make test` runs tests/all.tcl, which runs each tests/*.test file in its own tclsh, as many at once as the process has cores (`-jobs N` sets another count), prints each file's results and time when it ends, and ends with the line `N passed, M failed`. A figure, row, cell or fault that is not met or not built yet is listed in signoff/pending with its reason, and CI prints the list. A failing test may be listed there as `tests:NAME`, and it is then printed as a listed miss and does not fail the run. A listed test that passes fails the run until its row is removed. No release is cut while the list holds a row.

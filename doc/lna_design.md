@@ -383,9 +383,9 @@ At gn of 1213 V the 12 mA of R_f leaves through the off pull-down on gn as BSIM4
 
 Every bench includes benches/lna/options.spice, which sets `.options noopiter`. ngspice then skips the direct Newton solve and starts every operating point with gmin stepping, which begins with a large conductance from every node to ground and steps it down to the circuit's own gmin. Each `op`, and the operating point that each `ac` and `noise` computes for itself, starts again from ngspice's initial junction voltages, so one physical `op` does not carry over to the next analysis, and the option must hold for all of them. At ac, tt_hot, sample 37, an `op` under noopiter gave gn 0.738 V, and a plain `op` after it in the same run gave 1213 V again. A nodeset was not used, because it would name the answer. It also binds gmin stepping: a probe on the schematic at tt with a nodeset near the point of sample 64 (gn -9.77 V, rfout 2.97 V, vddv 1.92 V) ended at gn -5.25 V with the vdd source taking in 40.6 mA, with and without noopiter.
 
-Each bench then checks its operating point before it gives a figure. It runs `op` first and prints gn, gp, vddv, vcas, dp, db, rfout, ibias and the current of its vdd source to guard_on.txt, and the dc bench prints the same with en low to guard_off.txt. benches/lna/guard.tcl fails the run with one line when a net lies more than 0.2 V below vss or above vdd (it names the net farthest out), when the vdd source takes current in, or when it delivers none with en high. signoff then has no figure from that run, and the row that needs it fails. Because every `op` of a bench starts from the same state with the same options, the guarded `op` is the one that the analyses find.
+Each bench then checks its operating point before it gives a figure. The ac and noise benches keep the operating point that their analysis solved (`.options keepopinfo`, the plot op1) and print gn, gp, vddv, vcas, dp, db, rfout, ibias and the current of their vdd source from that plot to guard_on.txt. The dc bench prints the same from its `op` with en high (op1) to guard_on.txt and with en low (op2) to guard_off.txt. benches/lna/guard.tcl fails the run with one line when a net lies more than 0.2 V below vss or above vdd (it names the net farthest out), when the vdd source takes current in, or when it delivers none with en high. It also fails a guard file whose values come from no op plot, from two plots, or from none at all, because ngspice leaves the file empty when the plot is missing. signoff then has no figure from that run, and the row that needs it fails. Until "Run cost" below, each bench ran a separate `op` for the guard, which started from the same state with the same options as the analyses' own.
 
-tests/guard.test holds each bound just inside and just outside, the worst net in both orders, a missing net, a missing file and garbled lines, and runs the runner on stand-ins that break each bound. tests/oppoint.test runs the dc and ac benches on the schematic at sample 57 of the kit's mismatch library at tt, -40 C and 1.8 V (`.lib ... tt_mm` with `.option seed=57`, which loads the same files and switches as the header that signoff writes for tt_cold, sample 57, and lands at the same gn). Without the bench options both benches land at gn of -5.80 V and the guard voids them. With them, the dc bench gives 2.69 mA and the ac bench 23.64 dB of gain and -17.69 dB of S11.
+tests/guard.test holds each bound just inside and just outside, the worst net in both orders, a missing net, a missing file and garbled lines, and runs the runner on stand-ins that break each bound. tests/oppoint.test runs the dc and ac benches on the schematic at sample 57 of the kit's mismatch library at tt, -40 C and 1.8 V (the tt_mm section of the kit's library with `.option seed=57`, which loads the same files and switches as the header that signoff writes for tt_cold, sample 57, and lands at the same gn). Without the bench options both benches land at gn of -5.80 V and the guard voids them. With them, the dc bench gives 2.69 mA and the ac bench 23.64 dB of gain and -17.69 dB of S11.
 
 ### Score
 

@@ -357,3 +357,51 @@ netlist at 9a4f9ec, found the case below.
        1,800 runs in the design notes, "Operating point" (31 outside the
        supplies without the options, none with them)
      - covered
+
+A cost profile of one bench run at 8643160, and the review of the run budget
+that followed it, found the cases below. The plan's review gives them as its
+findings 19 and 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Status
+   * - 26
+     - The operating point is most of every bench run with the default
+       Sparse solver, and the ac bench solved three of them, dc two and
+       noise two, so the wake, ip3 and wake-fault entries would take CI past
+       60 minutes.
+     - serious
+     - One solve for each analysis, with the guard reading the operating
+       point that the analysis kept (``.options keepopinfo``, the plot op1),
+       one ac sweep in 5 MHz steps, and KLU for the ac and dc benches. The
+       noise bench keeps Sparse, which ngspice 45 needs for ``.noise``.
+     - the ``guard-plot-*`` and ``guard-runner-no-plot`` cases in
+       tests/guard.test, ``ac-grid-only`` in tests/benches.test, and the
+       KLU against Sparse draw of 863 runs in the design notes, "Run cost"
+       (no run voided, every figure within 3.7e-4 dB, 2.3e-8 mA and 0.30%
+       of ioff)
+     - open. Runs now take 2.09 s (ac), 2.32 s (dc) and 4.14 s (noise)
+       against targets of 2, 2 and 3 s, listed in signoff/pending. Plates
+       on the supplies did not shorten them
+   * - 27
+     - The budget's wake run did not add up, make test (394 s) and the fault
+       builds were not budgeted, and the table's total passed the 50-minute
+       review trigger.
+     - serious
+     - make test cut by writing the library's corner section in place of
+       ``.lib`` (4.1 s to 0.2 s in every ngspice run) and by running the
+       test files in parallel. The CI table of the design notes gives each
+       step's measured time on two cores and the projected total with the
+       wake, ip3 and wake-fault entries at the plan's budgets.
+     - ``section-*`` cases in tests/bins.test, ``runner-5.*`` in
+       tests/runner.test, and the CI step table in the design notes, "Run
+       cost"
+     - open for the wake run, whose cost the wake bench measures. make test
+       takes 63 s on two cores

@@ -404,6 +404,79 @@ Which samples land outside depends on details of the deck. Of the twelve runs th
 
 The fix costs run time, because gmin stepping takes several Newton solves for each operating point and an ac run now solves three of them (its guard and its two sweeps). In the two draws above, on seven cores of this machine, a run took on average 10.9 s against 9.7 s for ac, 7.0 s against 5.6 s for noise and 9.3 s against 7.4 s for dc, and each draw took 43 and 36 minutes. In CI on a clean clone of main at e798096 on two cores (`taskset -c 0,1 bash .ci/run`, 1,596 s in all) the spec check of `signoff run` took 1,268 s for its 321 bench runs, with the 120 runs of the three tt_hot rows among them. `signoff run` at 9a4f9ec, run at the same time on two other cores, took 547 s in its spec check for 201 runs, so the options and the guard cost about 45% more for each run (3.95 s against 2.72 s of the two cores), and the tt_hot rows the rest.
 
+## Run cost
+
+Each bench run loads the sign-off's header and the RC netlist, solves the operating point and then runs its analysis. The benches were cut to one solve for each analysis, and the ac and dc benches solve under KLU. ngspice 45 refuses `.noise` under KLU, so the noise bench keeps the default Sparse solver.
+
+| Bench | Before | Now |
+|---|---|---|
+| ac | a guard `op`, then `ac` over the 10 MHz grid and `ac` at 915 MHz, each with its own operating point, Sparse | one `ac` from 860 to 960 MHz in 5 MHz steps, its operating point kept as op1 for the guard, KLU |
+| noise | a guard `op`, then `noise` with its own operating point, Sparse | `noise`, its operating point kept as op1 for the guard, Sparse |
+| dc | `op` with en high, then with en low, Sparse | the same two `op`, KLU |
+
+The S11 figure is still the largest S11 on the 10 MHz grid, which is the even points of the 5 MHz sweep, and the gain is read at 915 MHz, its point 11, by `meas`. tests/benches.test holds the grid with a stand-in that is shorted to vss at 865 MHz: the bench gives -18.64 dB, the hand value on the grid, where the 865 MHz point alone would give -0.34 dB.
+
+### Time of one run
+
+Each figure is the median of five runs of the run folder's own deck (`ngspice -b run.sp` with the kit's init beside it, one thread), pinned to one core of this machine with nothing else running, at tt and 1.8 V on the RC netlist of the present layout. The decks before are those of the benches at 8643160, the decks after are those of this change.
+
+| Bench | Before (s) | Now (s) | Target (s) |
+|---|---|---|---|
+| ac | 7.61 | 2.09 | 2 |
+| dc | 5.52 | 2.32 | 2 |
+| noise | 6.02 | 4.14 | 3 |
+
+The same decks timed in the same way during other work on the machine gave 6.94, 4.92 and 5.63 s before and 2.00, 2.26 and 4.00 s after, so the figures move by about a tenth from one set to the next. None of the three meets its target on this machine, and signoff/pending lists them. Loading is now most of every run. ngspice's own accounting (`rusage all`) of the ac run gave 0.76 s of netlist loading, 0.91 s of subcircuit and parameter expansion and 0.36 s of parsing, against 0.39 s for the operating point and the sweep. The dc run spends 0.59 s in its two solves (109 Newton iterations). The noise run's Sparse solve takes about 2.1 s (52 Newton iterations under gmin stepping on 4,891 equations, of which 1.6 s is factorisation and 0.45 s reordering), and its `print all` of the noise terms about 0.25 s.
+
+### Fewer wire pieces on the supplies
+
+Two layouts with vss, vddv and vdd drawn as plates were tried on a copy of the project and measured against the present one on the same day. The first painted the ground bus under M1, the switched-supply bus over M2 and the rails as solid metal with one via area for each pair of metals. The second also replaced the metal2 risers from the source strips by plates between the gate stacks. Both passed DRC and LVS (`signoff run signoff/lna.toml --only drc,lvs,pex`) with the same area.
+
+| Layout | Rw on vss | Rw on vddv | Rw in all | Fill-ins | Noise run (s) | NF ss_hot 1.62 V (dB) | S11 ff_cold 1.62 V (dB) | Gain ff_hot 1.62 V (dB) | wire_share at tt |
+|---|---|---|---|---|---|---|---|---|---|
+| Present | 2,371 | 1,883 | 7,998 | 81,180 | 3.58 | 4.041 | -11.588 | 19.380 | 0.0360 |
+| Plates on the buses and rails | 1,943 | 1,753 | 7,440 | 83,190 | 3.68 | 4.051 | -11.577 | 19.364 | 0.0377 |
+| Plates in place of the risers too | 2,005 | 1,741 | 7,490 | 81,476 | 3.63 | 4.051 | -11.551 | 19.369 | 0.0371 |
+
+The noise run is the median of 11 rounds of the one-solve deck, interleaved between the layouts, and the figures are the worst of `signoff sim signoff/lna.toml ac noise dc --samples 0` at the 27 points. Neither layout shortens the noise run beyond the spread of the timing, and both lose 0.01 to 0.04 dB of NF, S11 and gain, so neither is taken. Every solve still took 52 iterations. Most supply nodes are device terminals (407 of the 502 nodes of vss, 429 of the 508 of vddv and 84 of the 96 of vdd), one for each finger's source and body, and Magic turns a plate into a chain of resistors between those contacts, as it does a strap. A netlist in which every vss, vddv and vdd piece was merged into one ideal node, which no drawing can give, took the noise run's load and solve from 3.8 to 1.5 s. Merging only the pieces that are not device terminals took the two-solve deck from 5.0 to 3.25 s, so even a perfect drawing of the metal leaves the noise run above its target.
+
+### KLU against Sparse
+
+Both solvers ran the ac and dc benches at the 27 points and over 200 mismatch samples at tt_cold and 200 at tt_hot, on a seed that the sign-off does not use (`signoff sim -j 2 signoff/lna.toml ac dc --samples 200 --seed 7`, samples 70001 to 70200), once with the benches as committed and once on a copy without `.options klu`. That is 427 ac runs and 436 dc runs for each solver.
+
+| Figure | Largest difference, KLU less Sparse | Where |
+|---|---|---|
+| s11_max_db | 3.7e-4 dB | ss_room, 1.62 V |
+| gain_db | 3.3e-4 dB | tt_hot, sample 70145 |
+| idd_ma | 2.3e-8 mA | tt_cold, sample 70080 |
+| ioff_ua | 0.30% | tt, 1.8 V |
+| mirror_ratio | 2.3e-7 | tt_cold, sample 70080 |
+| Guarded nets with en high | 1.8 nV | tt_hot, sample 70062 |
+| Guarded nets with en low | 0.47 mV (db, dp and vddv near 0.19 V) | tt_cold, sample 70100 |
+
+No run of either solver was voided, and no operating point lay outside the supplies. Every KLU run landed on the operating point of the Sparse run of the same sample, so both benches keep KLU. Over the 400 samples KLU gave idd from 2.631 mA (tt_cold, sample 70007) to 3.103 mA (tt_hot, sample 70166), gain from 19.61 dB (tt_hot, sample 70103) to 21.81 dB and S11 from -14.42 to -12.00 dB. Against the sign-off of 8643160 at the 27 points (tests/cases/size/signoff_values.csv), the present benches give S11 and gain within 9.1e-7 dB under Sparse and within 3.7e-4 dB under KLU, idd within 3.4e-8 mA and ioff within 0.30%. The KLU draw took 17.9 minutes on two cores and the Sparse draw 26.8 minutes on three.
+
+### The tests
+
+make test took 406 s on two cores at 8643160, and most of it was ngspice resolving `.lib` of the kit's combined library, which took 4.1 s in every run of danfit and of the test decks. The same drain current came from the corner's section with its includes written out in 0.2 s (tests/bins.test). danfit and the test decks now write the section (`danfit::kit::section`), and tests/all.tcl runs as many test files at once as the process has cores. make test then took 63 s on two cores (`taskset -c 0,1 make test`), and the longest files were sizeproof.test (19.7 s), fbproof.test and bins.test. The run at 8643160 had four failures, because gnuplot was not installed on the machine, which .ci/run installs.
+
+### CI time
+
+The measured column is the CI run on a clean clone of main at 43170ae with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`, 927 s in all, SIGNOFF OPEN with the wake row and the two R_f fault entries open). The column before is the plan's measurement at 8643160. The rows not built yet carry the plan's budgets, and the total adds them to the measured steps.
+
+| Step | Budget on 2 cores | At 8643160 | Measured at 43170ae |
+|---|---|---|---|
+| Install, make layout, make extract | 1 min | 19 to 26 s | 7 s |
+| make test | 4 min | 251 to 394 s | 58 s |
+| signoff DRC, LVS and extraction | 1 min | 23 to 30 s | 22 s |
+| ac, noise and dc at 27 points, 40 samples at tt_cold and tt_hot (321 runs) | 6 min | 1,286 to 1,716 s | 648 s |
+| wake at 27 points, runs of at most 15 s | 3.5 min | not built | not built, 3.5 min projected |
+| ip3 at 27 points, runs of at most 30 s | 7 min | not built | not built, 7 min projected |
+| Faults: R_f halved twice, M1 a third and the conjugation, then the wake faults (108 wake runs of 15 s) and five more builds of 40 s | 20 min | 397 to 535 s for the first four | 213 s for the first four, 17 min projected for the rest |
+| Total | 43 min | 1,954 to 2,672 s | 927 s, 43 min projected |
+
+The worst figures of the run are those of "Results of the present sizes" to the printed digit: S11 -11.589 dB (ff_cold, 1.62 V), gain 19.38 dB (ff_hot, 1.62 V), NF 4.041 dB (ss_hot, 1.62 V), idd 2.936 mA (ff_hot), idd_mc 3.017 mA, gain_mc_hot 19.64 dB, nf_mc_hot 4.023 dB, wire_share 0.0360 and the mirror ratio from 27.58 to 28.58, so no row lost margin.
+
 ## Gate resistance
 
 The kit's BSIM4 cards set rgatemod = 0, so M1 and M2 carry no gate resistance of their own. The RC extraction adds it, and its wire resistors are noisy, so noise.nf_db includes the gate resistance. tests/gate_extraction.test shows how. It draws single nfet fingers of L = 0.15 um with the kit's generator, extracts them through `signoff extract` with `parasitics = "rc"`, and compares the resistance from the gate pin to the device's gate with a hand calculation (48.2 ohm per square of poly, 152 ohm per poly contact).

@@ -45,9 +45,9 @@ proc ::danfit::kit::library {} {
 }
 
 # Lines of one section of the model library, each .include with its full
-# path, to put in a deck in place of .lib. ngspice 45 takes about 4.4 s to
-# resolve a .lib of the combined library and a quarter of a second to read
-# the same files as includes.
+# path, to put in a deck in place of .lib. ngspice 45 took 4.1 s to
+# resolve a .lib of the combined library and 0.2 s to read the same files
+# as includes.
 proc ::danfit::kit::section {name {path ""}} {
     if {$path eq ""} {
         set path [library]

@@ -2,7 +2,10 @@
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout extract hemt size test signoff clean
+# A Python with the klayout module, for the guard ring check
+PYTHON_EXE ?= python3
+
+.PHONY: all layout ring extract hemt size test signoff clean
 
 all: layout extract signoff
 
@@ -14,6 +17,10 @@ EXTRACT = -device nfet_01v8 -w 300 -l 0.15 -nf 120 -id 2.8m -vds 0.763 -corner t
 layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna/lna.tcl < /dev/null
+
+# Check the p-tap ring round the M1 row in build/gds/lna.gds
+ring: layout
+	$(PYTHON_EXE) layout/lna/ring.py build/gds/lna.gds
 
 # Extract the noise parameters and gains of M1 into build/danfit/m1, draw
 # its circles on a Smith chart there, and find its source inductor of

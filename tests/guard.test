@@ -153,7 +153,7 @@ proc judged {name plot values {state on}} {
     if {[catch {benchrun::guard::judge [dict create $state $file] $folder 1.8} message]} {
         return $message
     }
-    return [list ok [regexp -inline {\(op[0-9]+\)} [lindex $message 0]]]
+    return [list ok [regexp -inline {\((?:op|tran)[0-9]+\)} [lindex $message 0]]]
 }
 
 test guard-plot-read {a physical point read from op1 passes and names its plot} -body {
@@ -178,11 +178,36 @@ test guard-plot-missing {an empty guard file, as ngspice leaves it when the op p
 
 test guard-plot-current {values printed from the current plot, with no op plot named, fail} -body {
     judged plot-current "" $physical
-} -result {v(xdut.gn) in guard_on.txt is not read from an op plot}
+} -result {v(xdut.gn) in guard_on.txt is not read from an op plot or the first point of a transient}
 
 test guard-plot-other {values printed from an ac plot fail} -body {
     judged plot-other ac1. $physical
-} -result {ac1.v(xdut.gn) in guard_on.txt is not read from an op plot}
+} -result {ac1.v(xdut.gn) in guard_on.txt is not read from an op plot or the first point of a transient}
+
+# The wake bench reads the first point of each transient
+proc firstPoints {plot values} {
+    set points [dict create]
+    dict for {key value} $values {
+        dict set points "$key\[0\]" $value
+    }
+    return [judged $plot $plot. $points]
+}
+
+test guard-plot-tran-first {the first point of a transient, its operating point, passes} -body {
+    firstPoints tran2 $physical
+} -result {ok (tran2)}
+
+test guard-plot-tran-later {a later point of a transient fails} -body {
+    set points [dict create]
+    dict for {key value} $physical {
+        dict set points "$key\[5\]" $value
+    }
+    judged plot-tran-later tran1. $points
+} -result {tran1.v(xdut.gn)[5] in guard_on.txt is not read from an op plot or the first point of a transient}
+
+test guard-plot-tran-outside {a first point outside the supplies fails} -body {
+    firstPoints tran1 [point v(xdut.gn) 2.5]
+} -result {operating point outside the supplies: gn at 2.5 V with en high, outside -0.20 to 2.00 V}
 
 test guard-plot-mixed {a file that mixes two op plots fails} -body {
     set folder [file join $runs plot-mixed]

@@ -93,10 +93,12 @@ proc benchrun::guard::check {values vdd state} {
     return $delivered
 }
 
-# Take the plot off the names that a guard file holds, op1.v(xdut.gn) as
-# v(xdut.gn), and return the plot and the values. Every name must come from
-# one op plot, the operating point that an analysis solved and kept, never
-# from whatever plot is current.
+# Take the plot off the names that a guard file holds, op1.v(xdut.gn) or
+# tran1.v(xdut.gn)[0] as v(xdut.gn), and return the plot and the values.
+# Every name must come from one op plot, the operating point that an
+# analysis solved and kept, or from the first point of one transient, which
+# is the operating point that it started from, never from whatever plot is
+# current.
 proc benchrun::guard::fromPlot {values name} {
     if {![dict size $values]} {
         error "ngspice printed no operating point to $name, so the op plot that it reads is missing"
@@ -104,8 +106,9 @@ proc benchrun::guard::fromPlot {values name} {
     set plots {}
     set stripped [dict create]
     dict for {key value} $values {
-        if {![regexp {^(op[0-9]+)\.(.+)$} $key -> plot net]} {
-            error "$key in $name is not read from an op plot"
+        if {![regexp {^(op[0-9]+)\.(.+)$} $key -> plot net]
+                && ![regexp {^(tran[0-9]+)\.(.+)\[0\]$} $key -> plot net]} {
+            error "$key in $name is not read from an op plot or the first point of a transient"
         }
         if {$plot ni $plots} {
             lappend plots $plot

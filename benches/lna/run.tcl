@@ -118,8 +118,9 @@ proc benchrun::correctLengths {netlist scale} {
     return [list [join $lines \n] $count]
 }
 
-# Names that the deck's .control prints to the output
-proc benchrun::expectedFigures {bench} {
+# Names that the deck's .control prints to the output. A bench with a post
+# script may print none.
+proc benchrun::expectedFigures {bench {post ""}} {
     set names {}
     set inside 0
     foreach line [split $bench \n] {
@@ -137,10 +138,26 @@ proc benchrun::expectedFigures {bench} {
             }
         }
     }
-    if {![llength $names]} {
+    if {![llength $names] && $post eq ""} {
         error "the bench prints no figure"
     }
     return $names
+}
+
+# Load a post script, which defines the namespace benchrun::NAME after its
+# file name with the procs outputs and figures, and return the namespace
+proc benchrun::loadPost {path} {
+    if {![file isfile $path]} {
+        error "no post script $path"
+    }
+    set space ::benchrun::[file rootname [file tail $path]]
+    uplevel #0 [list source $path]
+    foreach name {outputs figures} {
+        if {[info procs ${space}::$name] eq ""} {
+            error "post script $path defines no ${space}::$name"
+        }
+    }
+    return $space
 }
 
 # File that the deck's .control writes the noise terms to, if any
@@ -350,8 +367,13 @@ proc benchrun::main {arguments} {
     variable netlistName
     variable logName
 
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/lna/run.tcl BENCH.sp"
+    set usage "usage: tclsh benches/lna/run.tcl BENCH.sp ?-post SCRIPT.tcl?"
+    if {[llength $arguments] == 3 && [lindex $arguments 1] eq "-post"} {
+        set post [loadPost [file join $root [lindex $arguments 2]]]
+    } elseif {[llength $arguments] == 1} {
+        set post ""
+    } else {
+        error $usage
     }
     set benchPath [file join $root [lindex $arguments 0]]
     set bench [readText $benchPath]
@@ -392,10 +414,11 @@ proc benchrun::main {arguments} {
 
     # Simulate, with no stale noise terms or operating points left from an
     # earlier run
-    set names [expectedFigures $bench]
+    set names [expectedFigures $bench $post]
     set terms [termsName $bench]
     set guarded [guard::wanted $bench]
-    foreach name [concat $terms [dict values $guarded]] {
+    set outputs [expr {$post eq "" ? {} : [${post}::outputs]}]
+    foreach name [concat $terms [dict values $guarded] $outputs] {
         file delete [file join $folder $name]
     }
     set deck [assemble $bench $header $correctedPath]
@@ -421,6 +444,9 @@ proc benchrun::main {arguments} {
         set mapped [string map [list {$ROOT} $root] $bench]
         set values [dict merge $values [shares::figures $termsPath $corrected $mapped \
             [file dirname $benchPath] $folder]]
+    }
+    if {$post ne ""} {
+        set values [dict merge $values [${post}::figures $folder $vdd]]
     }
     dict for {name value} $values {
         puts "$name = $value"

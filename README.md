@@ -198,6 +198,23 @@ signoff/lna.toml adds rows of the block's own to the specification's: noise.wire
 
 While you design, `signoff sim signoff/lna.toml ac --schematic --corner tt` runs one bench on the schematic and prints what it measures.
 
+### Wake bench
+
+benches/lna/wake.sp first runs one burst of the tone from the enabled operating point, which gives the settled output amplitude and supply current. It then solves the off state and drives en and fc as the sequencer does (1 ns edges, en edge at 1 ns, fc high for 150 ns) for 1.3 us. The tone (-40 dBm available at 915 MHz from the 50 ohm port) comes in 13 bursts of 2 cycles at fixed times from the en edge, 2, 7, 12, 17, 25, 40, 60, 100, 160, 230, 300, 650 and 1290 ns, so a copy whose current never settles is sampled at the same times. benches/lna/bursts.tcl holds that schedule and writes benches/lna/bursts.spice. Each burst is a pair of independent sine sources, because a behavioural source on the port made the off state's operating point slow and ambiguous, and a 1 nF pacer on the tone holds the step near an eighth of a cycle inside a burst. The post script benches/lna/wake.tcl fits the second cycle of every burst and prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| wake_ns | en edge until every later burst stays within 1 dB of the settled amplitude, given as the end of the first such burst's fit, so it is resolved to the burst spacing there (5.5 ns up to 17 ns) |
+| settle_ns | en edge until the supply current stays within 5% of its settled value (the block's own row, at most 300 ns) |
+| wake_charge_nc | charge drawn above the settled current from the en edge to the end of the run |
+| gn_fc_v, gp_fc_v | gate voltages at the fall of fc, beside gn_on_v and gp_on_v of the enabled operating point |
+
+A run whose last burst or last current point lies outside its band reports the run's length (1299 ns), which fails the row. A wake run that does not start from the off state (more than 5 uA drawn) fails. One run at tt and 1.62 V, pinned to one core, took 11.8 s as a median of 5 (8.0 to 14.1 s, `farm-bench --pin 2`, 2026-12-24), all of it counted, against the 15 s budget. At the 27 points (`signoff sim -j 6 --out /work/wk/w3 signoff/lna.toml wake --samples 0`, 2026-12-24) wake_ns was 8.7 to 62.3 ns (ss_cold, 1.62 V) and settle_ns 11.2 to 150.1 ns (tt_hot and ff_hot at 1.98 V, where the fall of fc moves the current out of the 5% band).
+
+### Guard-ring check
+
+`make ring` draws the layout and runs the project's own guard-ring check, layout/lna/ring.py, on build/gds/lna.gds. It runs under the Python that `PYTHON_EXE` names (python3 when it is unset), which must import the klayout module. The check takes the M1 row as the nfet diffusion with the most gates, because the GDS carries no label on M1 and its 170 gates (168 fingers and two dummies) are far more than any other nfet of the block has. Gates and p-tap are formed as in the kit's KLayout LVS deck. The check passes when p-tap (tap under psdm, outside nwell) forms a closed ring whose hole holds the whole row, and every side of that ring carries licon1 cuts with no stretch longer than 1 um without one. It prints each side's length, cut count and longest bare stretch, and its last line is `ring: pass`. Any other outcome exits non-zero with one line on stderr that gives the reason, such as a gap in the ring, no ring, an n-tap ring, a side without cuts, or a file that is missing or is not a readable GDS. The check does not judge which net the ring is on. tests/ring.test writes its cases into build/tests/ring with tests/cases/ring/make_cases.py at test time, so no GDS is committed.
+
 ## Sizing the block
 
 `danfit size-lna` predicts the block's NF, S11, gain and supply current at every corner and supply from the noise parameters of its transistors, and searches the sizes that meet the specification's rows with the most NF margin at the worst corner. `make size` runs the search over its default range and writes build/danfit/size/sizes.spice, whose first line names the command. cells/lna/sizes.spice is that file.

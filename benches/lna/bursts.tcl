@@ -91,12 +91,13 @@ proc benchrun::bursts::chainLines {} {
     variable frequency
     set length [expr {$cycles * [period]}]
     set lines {}
+    set times [startTimes]
     set node src
     set count 0
-    foreach time [startTimes] {
+    foreach time $times {
         incr count
         set on b${count}on
-        set off [expr {$count == [llength [startTimes]] ? 0 : "b${count}off"}]
+        set off [expr {$count == [llength $times] ? 0 : "b${count}off"}]
         lappend lines [format "Vb%d %s %s sin(0 {tone_emf} %g %.7e)" $count $node $on $frequency $time]
         lappend lines [format "Vb%dend %s %s sin(0 {-tone_emf} %g %.7e)" $count $on $off \
             $frequency [expr {$time + $length}]]

@@ -2,6 +2,10 @@
 
 source [file join [file dirname [file normalize [info script]]] bursts.tcl]
 
+# Fit through danfit's least squares
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
+package require danfit
+
 namespace eval benchrun::wake {
     # Bands of the gain and of the supply current about their settled values
     variable gainBand 1.0
@@ -86,43 +90,6 @@ proc benchrun::wake::readWaveform {path columns} {
     return $data
 }
 
-# Solve a small linear system by Gaussian elimination with pivoting
-proc benchrun::wake::solve {matrix vector} {
-    set n [llength $vector]
-    for {set i 0} {$i < $n} {incr i} {
-        set pivot $i
-        for {set r [expr {$i + 1}]} {$r < $n} {incr r} {
-            if {abs([lindex $matrix $r $i]) > abs([lindex $matrix $pivot $i])} {
-                set pivot $r
-            }
-        }
-        if {abs([lindex $matrix $pivot $i]) < 1e-12} {
-            error "singular fit"
-        }
-        foreach list {matrix vector} {
-            set row [lindex [set $list] $i]
-            lset $list $i [lindex [set $list] $pivot]
-            lset $list $pivot $row
-        }
-        for {set r [expr {$i + 1}]} {$r < $n} {incr r} {
-            set factor [expr {[lindex $matrix $r $i] / [lindex $matrix $i $i]}]
-            for {set c $i} {$c < $n} {incr c} {
-                lset matrix $r $c [expr {[lindex $matrix $r $c] - $factor * [lindex $matrix $i $c]}]
-            }
-            lset vector $r [expr {[lindex $vector $r] - $factor * [lindex $vector $i]}]
-        }
-    }
-    set x [lrepeat $n 0.0]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $vector $i]
-        for {set c [expr {$i + 1}]} {$c < $n} {incr c} {
-            set sum [expr {$sum - [lindex $matrix $i $c] * [lindex $x $c]}]
-        }
-        lset x $i [expr {$sum / [lindex $matrix $i $i]}]
-    }
-    return $x
-}
-
 # Amplitude of the tone in one window, fitted by least squares to an offset,
 # a drift and the tone's cosine and sine on the simulator's own points
 proc benchrun::wake::amplitude {times values start end} {
@@ -130,29 +97,25 @@ proc benchrun::wake::amplitude {times values start end} {
     set omega [expr {2.0 * acos(-1) * $::benchrun::bursts::frequency}]
     set middle [expr {($start + $end) / 2.0}]
     set scale [expr {$end - $start}]
-    set matrix [lrepeat 4 [lrepeat 4 0.0]]
-    set vector [lrepeat 4 0.0]
-    set count 0
     set slack [expr {1e-6 * $scale}]
+    set rows {}
+    set inside {}
     foreach time $times value $values {
         if {$time < $start - $slack || $time > $end + $slack} {
             continue
         }
-        incr count
-        set basis [list 1.0 [expr {($time - $middle) / $scale}] \
-                       [expr {cos($omega * $time)}] [expr {sin($omega * $time)}]]
-        for {set i 0} {$i < 4} {incr i} {
-            for {set j 0} {$j < 4} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
-            }
-            lset vector $i [expr {[lindex $vector $i] + [lindex $basis $i] * $value}]
-        }
+        lappend rows [list 1.0 [expr {($time - $middle) / $scale}] \
+                          [expr {cos($omega * $time)}] [expr {sin($omega * $time)}]]
+        lappend inside $value
     }
-    if {$count < $leastPoints} {
+    if {[llength $rows] < $leastPoints} {
         error [format "the window at %.3f ns holds %d time points, fewer than %d" \
-            [expr {$start * 1e9}] $count $leastPoints]
+            [expr {$start * 1e9}] [llength $rows] $leastPoints]
     }
-    lassign [solve $matrix $vector] offset drift cosine sine
+    if {[catch {::danfit::fit::leastSquares $rows $inside} fit]} {
+        error [format "the fit of the window at %.3f ns fails: %s" [expr {$start * 1e9}] $fit]
+    }
+    lassign $fit offset drift cosine sine
     return [expr {hypot($cosine, $sine)}]
 }
 
